@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it by reading the plan and the kit's model
+and Liberty files, without simulation.  A second reading of the plan later
+added cases 8 and 9.  The table keeps each finding, what was done about it and
+the test or run that covers it in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 1
+     - A standard pfet_01v8 pair has |Vth| near 1.15 V at ss_cold.  With its
+       gates at VREFN the tail keeps only 0.07 to 0.16 V at 1.62 V and leaves
+       saturation.
+     - serious
+     - Both input pairs are pfet_01v8_lvt of at least 85 um² each.  Tails
+       and loads stay standard Vt.
+     - The stability bench prints the tail Vsd margin and summing-node common
+       mode beside each phase margin, at every corner.  Settle, quarter and
+       stability rows at ss_cold.
+   * - 2
+     - With the strobe on the fall of P2 and the DAC select gated by P2D, a
+       decision can reach the DAC while the top plate floats, and 10 to 20 fC
+       leave the summing node at each toggle (ff_hot).
+     - serious
+     - The comparator is strobed after P2D falls, and the decision reaches the
+       DAC through a latch transparent only in phase 1.
+     - The clkgen bench prints ``select_margin_ns``, the time from P2D falling
+       to any DAC-select change, held positive by the ``dac_select_margin`` row
+       at every corner.  Quarter row at ff_hot.
+   * - 3
+     - In phase 2 the summing nodes and the CMFB node see only capacitors, so
+       a plain operating point leaves the outputs at a rail and a phase margin
+       read there could pass falsely.
+     - moderate
+     - The stability bench closes the loop for DC through its probe and prints
+       the operating point beside each margin.
+     - Stability bench, every corner.
+   * - 4
+     - Resetting by shorting Cf parks the summing nodes at VCM, where the pair
+       is off.  The input common mode recovers by 18% a clock, too slowly for
+       VALID at ss_cold.
+     - serious
+     - Reset takes the summing nodes to VREFN and the outputs to VCM through
+       separate switches, and the CMFB node to VBN.
+     - The datavalid bench prints each OTA's input common mode at the VALID
+       edge.  Datavalid rows.
+   * - 5
+     - A standard transmission gate does not conduct near mid-rail at ss_cold,
+       so a quarter-scale input settles only in subthreshold with a sign set
+       by the previous bit (0 to 3% FS of mean error).
+     - serious
+     - Bootstrapped lvt nfet switches on INP, INN and where Cs2 samples v1.
+       lvt transmission gates on the VCM and CMFB nodes.
+     - The settle bench prints the sampling error at mid and quarter scale
+       after either decision.  Quarter row at ss_cold.
+   * - 6
+     - With CLK running in power-down, eight clocked flops add 0.28 uA at
+       ff_hot and the macro reaches 1.03 uA.
+     - moderate
+     - Only the two release-synchroniser flops see CLK in power-down.  The rest
+       of the sequencer and the phase generator sit behind a kit clock gate.
+     - pd row at ff_hot with CLK running.
+   * - 7
+     - The plan's CPU time (270 CPU-minutes) did not fit CI on two cores, and
+       a 648-clock tone run would pass the 30-minute run limit.
+     - serious
+     - Whole-circuit runs are kept at 2 CPU-s a clock or less.  The corner
+       means share the quarter bench, mismatch takes 6 samples, the tone bench
+       has a 60-minute limit, and faults aim at short benches.
+     - Every whole-circuit bench prints ``cpu_s_per_clock``.  The README
+       records the CI run's total time.
+   * - 8
+     - The SNDR model fits the end-of-phase error against the long-phase
+       value, where static errors cancel, so gain compression and clipping of
+       int1 near its peak swing fit as zero error and add no distortion.
+     - serious
+     - The model bench also fits the settled int1 step against the ideal
+       a1 step as a polynomial in the output (``static_o0`` to ``static_o3``).
+       The real-number model must use that fit in place of a constant finite
+       gain.
+     - Model bench, every corner (the fit).  The model's use of it is not
+       built yet and stands in signoff/pending.
+   * - 9
+     - The SNDR sweep has no set tone frequency.  At 2 kHz the third harmonic
+       lies at 6 kHz, out of band, so slewing distortion would not move the
+       peak SNDR.
+     - serious
+     - The model's amplitude sweep must use a coherent tone near 500 Hz, so
+       that the third, fifth and seventh harmonics fall in band and count.
+     - Not built yet.  Stands in signoff/pending under the model's SNDR.
