@@ -1,5 +1,5 @@
 * TABIS settle: int1 full-scale steps with the opposite feedback, int2 as load
-.option num_threads=1 reltol=1e-4 vntol=1e-7
+.option num_threads=1 method=gear reltol=1e-4 vntol=1e-7
 .include spice/tabis_int1.spice
 .include spice/tabis_int2.spice
 
@@ -67,7 +67,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk p1d o1p o1n inp inn vrefp vrefn xint1.b1p xint1.b1n
-tran 1n 24.01u 0 10n
+tran 1n 24.01u 0 5n
 rusage trantime
 wrdata settle.txt v(clk) v(p1d) v(o1p) v(o1n) v(inp) v(inn) v(vrefp) v(vrefn)
 + v(xint1.b1p) v(xint1.b1n)

@@ -75,7 +75,7 @@ def deck(clocks, reset_clocks=2):
 .include @NETLIST@
 .include @ROOT@/spice/tabis_int1.spice
 .include @ROOT@/spice/tabis_int2.spice
-.option num_threads=1 reltol=1e-4 vntol=1e-7
+.option num_threads=1 method=gear reltol=1e-4 vntol=1e-7
 vdd vdd_s 0 {{vdd}}
 rvdd vdd_s vdd 1
 vss vss 0 0
@@ -112,7 +112,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk o1p o1n inp inn vrefp vrefn
-tran 1n {stop * 1e6:.3f}u 0 20n
+tran 1n {stop * 1e6:.3f}u 0 5n
 rusage trantime
 wrdata characterise.txt v(clk) v(o1p) v(o1n) v(inp) v(inn) v(vrefp) v(vrefn)
 .endc

@@ -1,6 +1,7 @@
 * TABIS modulator top level
 .include tabis_int1.spice
 .include tabis_int2.spice
+.include ../build/seq/tabis_seq.spice
 
 .subckt tabis VDD VSS INP INN VREFP VREFN VCM IBIAS CLK PD DOUT VALID
 xseq VDD VSS CLKB GCLK PD BIAS_EN RUN RSTQ VALIDQ tabis_seq

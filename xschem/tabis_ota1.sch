@@ -7,99 +7,156 @@ template="name=x1"
 V {}
 S {}
 E {}
-C {iopin.sym} -600 -600 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -600 -580 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -600 -560 0 0 {name=p3 lab=INP}
-C {ipin.sym} -600 -540 0 0 {name=p4 lab=INN}
-C {opin.sym} -600 -520 0 0 {name=p5 lab=OUTP}
-C {opin.sym} -600 -500 0 0 {name=p6 lab=OUTN}
-C {ipin.sym} -600 -480 0 0 {name=p7 lab=CMC}
-C {ipin.sym} -600 -460 0 0 {name=p8 lab=VBP}
-C {ipin.sym} -600 -440 0 0 {name=p9 lab=VBPC}
-C {ipin.sym} -600 -420 0 0 {name=p10 lab=VBNC}
-C {ipin.sym} -600 -400 0 0 {name=p11 lab=VBN}
-T {FOLDED CASCODE: tail 20 uA, folding branches 20 uA up and 30 uA down} -600 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 0 {name=MT L=2 W=60 nf=6 mult=1 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0.0048 nrs=0.0048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -530 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} 620 -470 0 1 {name=l2 lab=TAIL}
-C {lab_pin.sym} 580 -500 0 0 {name=l3 lab=VBP}
-C {lab_pin.sym} 620 -500 0 1 {name=l4 lab=VDD}
-T {tail 20 uA, same density as the loads; keeps 0.5 V at ss_cold} 680 -525 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -250 0 0 {name=MIP L=2 W=42.5 nf=5 mult=1 ad=7.395 as=7.395 pd=52.74 ps=52.74 nrd=0.0068 nrs=0.0068 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 470 -280 0 1 {name=l5 lab=TAIL}
-C {lab_pin.sym} 470 -220 0 1 {name=l6 lab=FN}
-C {lab_pin.sym} 430 -250 0 0 {name=l7 lab=INP}
-C {lab_pin.sym} 470 -250 0 1 {name=l8 lab=TAIL}
-T {lvt pair, 85 um2, bulk on its source for headroom} 530 -275 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 -250 0 0 {name=MIN L=2 W=42.5 nf=5 mult=1 ad=7.395 as=7.395 pd=52.74 ps=52.74 nrd=0.0068 nrs=0.0068 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 770 -280 0 1 {name=l9 lab=TAIL}
-C {lab_pin.sym} 770 -220 0 1 {name=l10 lab=FP}
-C {lab_pin.sym} 730 -250 0 0 {name=l11 lab=INN}
-C {lab_pin.sym} 770 -250 0 1 {name=l12 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MLP L=2 W=60 nf=6 mult=1 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0.0048 nrs=0.0048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -530 0 1 {name=l13 lab=VDD}
-C {lab_pin.sym} 20 -470 0 1 {name=l14 lab=GP}
-C {lab_pin.sym} -20 -500 0 0 {name=l15 lab=VBP}
-C {lab_pin.sym} 20 -500 0 1 {name=l16 lab=VDD}
-T {load 20 uA, about 0.2 V at ss_cold} 80 -525 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MCPP L=1 W=40 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 1 {name=l17 lab=GP}
-C {lab_pin.sym} 20 -270 0 1 {name=l18 lab=OUTP}
-C {lab_pin.sym} -20 -300 0 0 {name=l19 lab=VBPC}
-C {lab_pin.sym} 20 -300 0 1 {name=l20 lab=VDD}
-T {pfet cascode} 80 -325 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MCNP L=1 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l21 lab=OUTP}
-C {lab_pin.sym} 20 30 0 1 {name=l22 lab=FP}
-C {lab_pin.sym} -20 0 0 0 {name=l23 lab=VBNC}
-C {lab_pin.sym} 20 0 0 1 {name=l24 lab=VSS}
-T {nfet cascode} 80 -25 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 250 0 0 {name=MSP L=2 W=30 nf=5 mult=1 ad=5.22 as=5.22 pd=37.74 ps=37.74 nrd=0.0097 nrs=0.0097 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -80 220 0 1 {name=l25 lab=FP}
-C {lab_pin.sym} -80 280 0 1 {name=l26 lab=VSS}
-C {lab_pin.sym} -120 250 0 0 {name=l27 lab=VBN}
-C {lab_pin.sym} -80 250 0 1 {name=l28 lab=VSS}
-T {sink 15 uA, L=2 for flicker} -20 225 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 250 0 0 {name=MSCP L=2 W=30 nf=5 mult=1 ad=5.22 as=5.22 pd=37.74 ps=37.74 nrd=0.0097 nrs=0.0097 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 220 0 1 {name=l29 lab=FP}
-C {lab_pin.sym} 120 280 0 1 {name=l30 lab=VSS}
-C {lab_pin.sym} 80 250 0 0 {name=l31 lab=CMC}
-C {lab_pin.sym} 120 250 0 1 {name=l32 lab=VSS}
-T {CM control half: CMC above VBN pulls the outputs down} 180 225 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -500 0 0 {name=MLN L=2 W=60 nf=6 mult=1 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0.0048 nrs=0.0048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -530 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 1220 -470 0 1 {name=l34 lab=GN}
-C {lab_pin.sym} 1180 -500 0 0 {name=l35 lab=VBP}
-C {lab_pin.sym} 1220 -500 0 1 {name=l36 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MCPN L=1 W=40 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -330 0 1 {name=l37 lab=GN}
-C {lab_pin.sym} 1220 -270 0 1 {name=l38 lab=OUTN}
-C {lab_pin.sym} 1180 -300 0 0 {name=l39 lab=VBPC}
-C {lab_pin.sym} 1220 -300 0 1 {name=l40 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MCNN L=1 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l41 lab=OUTN}
-C {lab_pin.sym} 1220 30 0 1 {name=l42 lab=FN}
-C {lab_pin.sym} 1180 0 0 0 {name=l43 lab=VBNC}
-C {lab_pin.sym} 1220 0 0 1 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 250 0 0 {name=MSN L=2 W=30 nf=5 mult=1 ad=5.22 as=5.22 pd=37.74 ps=37.74 nrd=0.0097 nrs=0.0097 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 220 0 1 {name=l45 lab=FN}
-C {lab_pin.sym} 1120 280 0 1 {name=l46 lab=VSS}
-C {lab_pin.sym} 1080 250 0 0 {name=l47 lab=VBN}
-C {lab_pin.sym} 1120 250 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 250 0 0 {name=MSCN L=2 W=30 nf=5 mult=1 ad=5.22 as=5.22 pd=37.74 ps=37.74 nrd=0.0097 nrs=0.0097 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 220 0 1 {name=l49 lab=FN}
-C {lab_pin.sym} 1320 280 0 1 {name=l50 lab=VSS}
-C {lab_pin.sym} 1280 250 0 0 {name=l51 lab=CMC}
-C {lab_pin.sym} 1320 250 0 1 {name=l52 lab=VSS}
-C {capa.sym} 300 300 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 270 0 0 {name=l53 lab=FP}
-C {lab_pin.sym} 300 330 0 0 {name=l54 lab=VSS}
-T {est. wire} 315 335 0 0 0.15 0.15 {}
-C {capa.sym} 900 300 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 900 270 0 0 {name=l55 lab=FN}
-C {lab_pin.sym} 900 330 0 0 {name=l56 lab=VSS}
-T {est. wire} 915 335 0 0 0.15 0.15 {}
-C {capa.sym} 600 -380 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 -410 0 0 {name=l57 lab=TAIL}
-C {lab_pin.sym} 600 -350 0 0 {name=l58 lab=VSS}
-T {est. wire} 615 -345 0 0 0.15 0.15 {}
+C {iopin.sym} -1100 -600 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -1100 -580 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -1100 -560 0 0 {name=p3 lab=INP}
+C {ipin.sym} -1100 -540 0 0 {name=p4 lab=INN}
+C {opin.sym} -1100 -520 0 0 {name=p5 lab=OUTP}
+C {opin.sym} -1100 -500 0 0 {name=p6 lab=OUTN}
+C {ipin.sym} -1100 -480 0 0 {name=p7 lab=CMC}
+C {ipin.sym} -1100 -460 0 0 {name=p8 lab=VBP}
+C {ipin.sym} -1100 -440 0 0 {name=p9 lab=VBPC}
+C {ipin.sym} -1100 -420 0 0 {name=p10 lab=VBNC}
+C {ipin.sym} -1100 -400 0 0 {name=p11 lab=VBN}
+T {FOLDED-CASCODE OTA} -1000 -700 0 0 0.3 0.3 {}
+T {Tail 20 uA. Each folding branch takes 12 uA from the loads and sinks 22 uA.} -1000 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -500 0 0 {name=MT L=2 W=120 nf=15 mult=1 ad=18.56 as=18.56 pd=132.64 ps=132.64 nrd=0.0024 nrs=0.0024 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1220 -530 1220 -560 {lab=VDD}
+C {lab_pin.sym} 1220 -560 0 1 {name=l1 lab=VDD}
+N 1220 -470 1220 -440 {lab=TAIL}
+C {lab_pin.sym} 1220 -440 0 1 {name=l2 lab=TAIL}
+N 1180 -500 1140 -500 {lab=VBP}
+C {lab_pin.sym} 1140 -500 0 0 {name=l3 lab=VBP}
+N 1220 -500 1260 -500 {lab=VDD}
+C {lab_pin.sym} 1260 -500 0 1 {name=l4 lab=VDD}
+T {tail 20 uA, 0.44 V spare at ss_cold} 1330 -515 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -250 0 0 {name=MIP L=2 W=42.5 nf=5 mult=1 ad=7.395 as=7.395 pd=52.74 ps=52.74 nrd=0.0068 nrs=0.0068 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 920 -280 920 -310 {lab=TAIL}
+C {lab_pin.sym} 920 -310 0 1 {name=l5 lab=TAIL}
+N 920 -220 920 -190 {lab=FN}
+C {lab_pin.sym} 920 -190 0 1 {name=l6 lab=FN}
+N 880 -250 840 -250 {lab=INP}
+C {lab_pin.sym} 840 -250 0 0 {name=l7 lab=INP}
+N 920 -250 960 -250 {lab=TAIL}
+C {lab_pin.sym} 960 -250 0 1 {name=l8 lab=TAIL}
+T {lvt pair, 85 um2 each. Bulk on the source
+for headroom} 1030 -265 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -250 0 0 {name=MIN L=2 W=42.5 nf=5 mult=1 ad=7.395 as=7.395 pd=52.74 ps=52.74 nrd=0.0068 nrs=0.0068 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 1520 -280 1520 -310 {lab=TAIL}
+C {lab_pin.sym} 1520 -310 0 1 {name=l9 lab=TAIL}
+N 1520 -220 1520 -190 {lab=FP}
+C {lab_pin.sym} 1520 -190 0 1 {name=l10 lab=FP}
+N 1480 -250 1440 -250 {lab=INN}
+C {lab_pin.sym} 1440 -250 0 0 {name=l11 lab=INN}
+N 1520 -250 1560 -250 {lab=TAIL}
+C {lab_pin.sym} 1560 -250 0 1 {name=l12 lab=TAIL}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MLP L=2 W=72 nf=9 mult=1 ad=11.6 as=11.6 pd=82.9 ps=82.9 nrd=0.004 nrs=0.004 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 20 -530 20 -560 {lab=VDD}
+C {lab_pin.sym} 20 -560 0 1 {name=l13 lab=VDD}
+N 20 -470 20 -440 {lab=GP}
+C {lab_pin.sym} 20 -440 0 1 {name=l14 lab=GP}
+N -20 -500 -60 -500 {lab=VBP}
+C {lab_pin.sym} -60 -500 0 0 {name=l15 lab=VBP}
+N 20 -500 60 -500 {lab=VDD}
+C {lab_pin.sym} 60 -500 0 1 {name=l16 lab=VDD}
+T {load 12 uA. Wide, since 0.41 V must hold two
+saturated devices} 130 -515 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MCPP L=1 W=48 nf=6 mult=1 ad=6.96 as=9.28 pd=49.74 ps=66.32 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 20 -330 20 -360 {lab=GP}
+C {lab_pin.sym} 20 -360 0 1 {name=l17 lab=GP}
+N 20 -270 20 -240 {lab=OUTP}
+C {lab_pin.sym} 20 -240 0 1 {name=l18 lab=OUTP}
+N -20 -300 -60 -300 {lab=VBPC}
+C {lab_pin.sym} -60 -300 0 0 {name=l19 lab=VBPC}
+N 20 -300 60 -300 {lab=VDD}
+C {lab_pin.sym} 60 -300 0 1 {name=l20 lab=VDD}
+T {pfet cascode} 130 -315 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MCNP L=1 W=29.25 nf=4 mult=1 ad=4.2412 as=6.3619 pd=30.41 ps=45.615 nrd=0.0099 nrs=0.0099 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 20 -30 20 -60 {lab=OUTP}
+C {lab_pin.sym} 20 -60 0 1 {name=l21 lab=OUTP}
+N 20 30 20 60 {lab=FP}
+C {lab_pin.sym} 20 60 0 1 {name=l22 lab=FP}
+N -20 0 -60 0 {lab=VBNC}
+C {lab_pin.sym} -60 0 0 0 {name=l23 lab=VBNC}
+N 20 0 60 0 {lab=VSS}
+C {lab_pin.sym} 60 0 0 1 {name=l24 lab=VSS}
+T {nfet cascode. The 22 uA sinks stay above the
+tail current, so it stays on while slewing} 130 -15 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 250 0 0 {name=MSP L=2 W=44 nf=6 mult=1 ad=6.38 as=8.5067 pd=45.74 ps=60.9867 nrd=0.0066 nrs=0.0066 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -180 220 -180 190 {lab=FP}
+C {lab_pin.sym} -180 190 0 1 {name=l25 lab=FP}
+N -180 280 -180 310 {lab=VSS}
+C {lab_pin.sym} -180 310 0 1 {name=l26 lab=VSS}
+N -220 250 -260 250 {lab=VBN}
+C {lab_pin.sym} -260 250 0 0 {name=l27 lab=VBN}
+N -180 250 -140 250 {lab=VSS}
+C {lab_pin.sym} -140 250 0 1 {name=l28 lab=VSS}
+T {sink 11 uA} -70 235 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=MSCP L=2 W=44 nf=6 mult=1 ad=6.38 as=8.5067 pd=45.74 ps=60.9867 nrd=0.0066 nrs=0.0066 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 220 220 220 190 {lab=FP}
+C {lab_pin.sym} 220 190 0 1 {name=l29 lab=FP}
+N 220 280 220 310 {lab=VSS}
+C {lab_pin.sym} 220 310 0 1 {name=l30 lab=VSS}
+N 180 250 140 250 {lab=CMC}
+C {lab_pin.sym} 140 250 0 0 {name=l31 lab=CMC}
+N 220 250 260 250 {lab=VSS}
+C {lab_pin.sym} 260 250 0 1 {name=l32 lab=VSS}
+T {CMC half. CMC above VBN pulls both outputs
+down} 330 235 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -500 0 0 {name=MLN L=2 W=72 nf=9 mult=1 ad=11.6 as=11.6 pd=82.9 ps=82.9 nrd=0.004 nrs=0.004 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2420 -530 2420 -560 {lab=VDD}
+C {lab_pin.sym} 2420 -560 0 1 {name=l33 lab=VDD}
+N 2420 -470 2420 -440 {lab=GN}
+C {lab_pin.sym} 2420 -440 0 1 {name=l34 lab=GN}
+N 2380 -500 2340 -500 {lab=VBP}
+C {lab_pin.sym} 2340 -500 0 0 {name=l35 lab=VBP}
+N 2420 -500 2460 -500 {lab=VDD}
+C {lab_pin.sym} 2460 -500 0 1 {name=l36 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -300 0 0 {name=MCPN L=1 W=48 nf=6 mult=1 ad=6.96 as=9.28 pd=49.74 ps=66.32 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2420 -330 2420 -360 {lab=GN}
+C {lab_pin.sym} 2420 -360 0 1 {name=l37 lab=GN}
+N 2420 -270 2420 -240 {lab=OUTN}
+C {lab_pin.sym} 2420 -240 0 1 {name=l38 lab=OUTN}
+N 2380 -300 2340 -300 {lab=VBPC}
+C {lab_pin.sym} 2340 -300 0 0 {name=l39 lab=VBPC}
+N 2420 -300 2460 -300 {lab=VDD}
+C {lab_pin.sym} 2460 -300 0 1 {name=l40 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MCNN L=1 W=29.25 nf=4 mult=1 ad=4.2412 as=6.3619 pd=30.41 ps=45.615 nrd=0.0099 nrs=0.0099 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2420 -30 2420 -60 {lab=OUTN}
+C {lab_pin.sym} 2420 -60 0 1 {name=l41 lab=OUTN}
+N 2420 30 2420 60 {lab=FN}
+C {lab_pin.sym} 2420 60 0 1 {name=l42 lab=FN}
+N 2380 0 2340 0 {lab=VBNC}
+C {lab_pin.sym} 2340 0 0 0 {name=l43 lab=VBNC}
+N 2420 0 2460 0 {lab=VSS}
+C {lab_pin.sym} 2460 0 0 1 {name=l44 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 250 0 0 {name=MSN L=2 W=44 nf=6 mult=1 ad=6.38 as=8.5067 pd=45.74 ps=60.9867 nrd=0.0066 nrs=0.0066 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2220 220 2220 190 {lab=FN}
+C {lab_pin.sym} 2220 190 0 1 {name=l45 lab=FN}
+N 2220 280 2220 310 {lab=VSS}
+C {lab_pin.sym} 2220 310 0 1 {name=l46 lab=VSS}
+N 2180 250 2140 250 {lab=VBN}
+C {lab_pin.sym} 2140 250 0 0 {name=l47 lab=VBN}
+N 2220 250 2260 250 {lab=VSS}
+C {lab_pin.sym} 2260 250 0 1 {name=l48 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 250 0 0 {name=MSCN L=2 W=44 nf=6 mult=1 ad=6.38 as=8.5067 pd=45.74 ps=60.9867 nrd=0.0066 nrs=0.0066 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2620 220 2620 190 {lab=FN}
+C {lab_pin.sym} 2620 190 0 1 {name=l49 lab=FN}
+N 2620 280 2620 310 {lab=VSS}
+C {lab_pin.sym} 2620 310 0 1 {name=l50 lab=VSS}
+N 2580 250 2540 250 {lab=CMC}
+C {lab_pin.sym} 2540 250 0 0 {name=l51 lab=CMC}
+N 2620 250 2660 250 {lab=VSS}
+C {lab_pin.sym} 2660 250 0 1 {name=l52 lab=VSS}
+C {capa.sym} 600 300 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 600 270 0 0 {name=l53 lab=FP}
+C {lab_pin.sym} 600 330 0 0 {name=l54 lab=VSS}
+T {est. wire} 615 335 0 0 0.15 0.15 {}
+C {capa.sym} 1800 300 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1800 270 0 0 {name=l55 lab=FN}
+C {lab_pin.sym} 1800 330 0 0 {name=l56 lab=VSS}
+T {est. wire} 1815 335 0 0 0.15 0.15 {}
+C {capa.sym} 1200 -380 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1200 -410 0 0 {name=l57 lab=TAIL}
+C {lab_pin.sym} 1200 -350 0 0 {name=l58 lab=VSS}
+T {est. wire} 1215 -345 0 0 0.15 0.15 {}

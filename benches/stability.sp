@@ -1,0 +1,236 @@
+* TABIS stability: loop gain of both integrators in phase 2, differential and common mode
+.option num_threads=1
+
+* SUPPLIES AND REFERENCES
+vdd vdd_s 0 {vdd}
+rvdd vdd_s vdd 1
+vss vss 0 0
+vrefp vrefp_s 0 {vdd/2+0.5}
+rrefp vrefp_s vrefp 100
+vrefn vrefn_s 0 {vdd/2-0.5}
+rrefn vrefn_s vrefn 100
+vcm vcm_s 0 {vdd/2}
+rcm vcm_s vcm 100
+ibias 0 ibias 10u
+ribias ibias 0 10meg
+
+* PHASE 2 HELD: P2 and P2D high, P1 and RST low
+vp1 p1 0 0
+vp1b p1b 0 {vdd}
+vp2 p2 0 {vdd}
+vp2b p2b 0 0
+vrst rst 0 0
+vrstb rstb 0 {vdd}
+ven en 0 {vdd}
+xbias vdd vss ibias en vbp vbpc vbnc vbn tabis_bias
+
+* FIRST INTEGRATOR
+xota1 vdd vss x1n x1p ao1p ao1n cmc1 vbp vbpc vbnc vbn tabis_ota1
+xcmfb1 vdd vss o1p o1n cmc1 vcm vbn p1 p1b p2 p2b rst rstb tabis_cmfb1
+xcap1 vss b1p t1p b1n t1n x1p o1p x1n o1n tabis_cap1
+* top plates onto the summing nodes, DAC with y = 1
+xs1tp t1p p2 x1p vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1tn t1n p2 x1n vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1dp b1p p2b vrefp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs1dn b1n p2 vrefn vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* SECOND INTEGRATOR
+xota2 vdd vss x2n x2p ao2p ao2n cmc2 vbp vbpc vbnc vbn tabis_ota2
+xcmfb2 vdd vss o2p o2n cmc2 vcm vbn p1 p1b p2 p2b rst rstb tabis_cmfb2
+xcap2 vss b2p t2p d2p b2n t2n d2n x2p o2p x2n o2n tabis_cap2
+xs2tp t2p p2 x2p vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2tn t2n p2 x2n vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2bpn b2p p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2bpp b2p p2b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2bnn b2n p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2bnp b2n p2b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2dp d2p p2b vrefp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs2dn d2n p2 vrefn vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* comparator inputs, est.
+ccompp o2p 0 10f
+ccompn o2n 0 10f
+
+* LOOP PROBES
+* Each output is broken by a series source (vi) with a current source (ii) on the network side; the
+* two runs of each mode give the return ratio. Differential mode drives the halves in antiphase.
+vi1p o1p ao1p dc 0 ac 0
+vi1n o1n ao1n dc 0 ac 0
+ii1p 0 o1p dc 0 ac 0
+ii1n 0 o1n dc 0 ac 0
+vi2p o2p ao2p dc 0 ac 0
+vi2n o2n ao2n dc 0 ac 0
+ii2p 0 o2p dc 0 ac 0
+ii2n 0 o2n dc 0 ac 0
+
+* DC CLOSURE
+* Phase 2 leaves the summing nodes and CMC on capacitors only. These paths hold each summing node at
+* VREFN plus its output's distance from VCM, and CMC at VBN plus the output CM error, as the switched
+* circuit does. They open above a fraction of a hertz, so the AC loops are those of phase 2.
+bdc1p dc1p 0 v=v(vrefn)+v(o1p)-v(vcm)
+bdc1n dc1n 0 v=v(vrefn)+v(o1n)-v(vcm)
+bdc1c dc1c 0 v=v(vbn)+(v(o1p)+v(o1n))/2-v(vcm)
+ldc1p dc1p x1p 1e12
+ldc1n dc1n x1n 1e12
+ldc1c dc1c cmc1 1e12
+bdc2p dc2p 0 v=v(vrefn)+v(o2p)-v(vcm)
+bdc2n dc2n 0 v=v(vrefn)+v(o2n)-v(vcm)
+bdc2c dc2c 0 v=v(vbn)+(v(o2p)+v(o2n))/2-v(vcm)
+ldc2p dc2p x2p 1e12
+ldc2n dc2n x2n 1e12
+ldc2c dc2c cmc2 1e12
+
+* TAIL REPLICAS
+* Same size and bias as each OTA tail, drain copied from it, to read the tail's saturation voltage.
+brt1 rt1 0 v=v(xota1.tail)
+xrt1 rt1 vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=120 nf=15 ad=18.56 as=18.56 pd=132.64 ps=132.64
+brt2 rt2 0 v=v(xota2.tail)
+xrt2 rt2 vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=60 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
+
+.control
+set num_threads=1
+save v(vdd) v(vcm) v(vrefn) v(ao1p) v(ao1n) v(ao2p) v(ao2n) v(x1p) v(x1n) v(x2p) v(x2n)
+save v(xota1.tail) v(xota2.tail) v(o1p) v(o1n) v(o2p) v(o2n)
+save vi1p#branch vi1n#branch vi2p#branch vi2n#branch
+op
+
+* OPERATING POINT
+let vcm_v = v(vcm)
+let out_cm1_v = (v(ao1p)+v(ao1n))/2
+let out_cm2_v = (v(ao2p)+v(ao2n))/2
+let out_dm1_v = v(ao1p)-v(ao1n)
+let out_dm2_v = v(ao2p)-v(ao2n)
+let sum_cm1_v = (v(x1p)+v(x1n))/2
+let sum_cm2_v = (v(x2p)+v(x2n))/2
+let sum_ref_v = v(vrefn)
+let tail_vsd_margin1_mv = 1000*(v(vdd)-v(xota1.tail)-abs(@m.xrt1.msky130_fd_pr__pfet_01v8[vdsat]))
+let tail_vsd_margin2_mv = 1000*(v(vdd)-v(xota2.tail)-abs(@m.xrt2.msky130_fd_pr__pfet_01v8[vdsat]))
+let ok1 = abs(out_cm1_v-vcm_v) lt 0.05 and abs(out_dm1_v) lt 0.05 and abs(sum_cm1_v-sum_ref_v) lt 0.05
+let ok2 = abs(out_cm2_v-vcm_v) lt 0.05 and abs(out_dm2_v) lt 0.05 and abs(sum_cm2_v-sum_ref_v) lt 0.05
+let op_ok = ok1 and ok2
+
+* LOOP RUNS
+* ac1..ac4 first integrator (DM voltage, DM current, CM voltage, CM current), ac5..ac8 second
+alter @vi1p[acmag]=1
+alter @vi1n[acmag]=1
+alter @vi1n[acphase]=180
+ac dec 20 1 1e9
+alter @vi1p[acmag]=0
+alter @vi1n[acmag]=0
+alter @ii1p[acmag]=1
+alter @ii1n[acmag]=1
+alter @ii1n[acphase]=180
+ac dec 20 1 1e9
+alter @ii1p[acmag]=0
+alter @ii1n[acmag]=0
+alter @vi1p[acmag]=1
+alter @vi1n[acmag]=1
+alter @vi1n[acphase]=0
+ac dec 20 1 1e9
+alter @vi1p[acmag]=0
+alter @vi1n[acmag]=0
+alter @ii1p[acmag]=1
+alter @ii1n[acmag]=1
+alter @ii1n[acphase]=0
+ac dec 20 1 1e9
+alter @ii1p[acmag]=0
+alter @ii1n[acmag]=0
+
+alter @vi2p[acmag]=1
+alter @vi2n[acmag]=1
+alter @vi2n[acphase]=180
+ac dec 20 1 1e9
+alter @vi2p[acmag]=0
+alter @vi2n[acmag]=0
+alter @ii2p[acmag]=1
+alter @ii2n[acmag]=1
+alter @ii2n[acphase]=180
+ac dec 20 1 1e9
+alter @ii2p[acmag]=0
+alter @ii2n[acmag]=0
+alter @vi2p[acmag]=1
+alter @vi2n[acmag]=1
+alter @vi2n[acphase]=0
+ac dec 20 1 1e9
+alter @vi2p[acmag]=0
+alter @vi2n[acmag]=0
+alter @ii2p[acmag]=1
+alter @ii2n[acmag]=1
+alter @ii2n[acphase]=0
+ac dec 20 1 1e9
+
+* RETURN RATIOS
+* Tian's two-injection formula on the half-circuit quantities, with the probe current taken from the
+* OTA side to the network side.
+let v1 = (ac1.v(o1p)-ac1.v(o1n))/2
+let i1 = (ac1.i(vi1n)-ac1.i(vi1p))/2
+let v2 = (ac2.v(o1p)-ac2.v(o1n))/2
+let i2 = (ac2.i(vi1n)-ac2.i(vi1p))/2
+let t_int1 = -1/(1-1/(2*(v1*i2-i1*v2)+v1-i2))
+let v1 = (ac3.v(o1p)+ac3.v(o1n))/2
+let i1 = -(ac3.i(vi1n)+ac3.i(vi1p))/2
+let v2 = (ac4.v(o1p)+ac4.v(o1n))/2
+let i2 = -(ac4.i(vi1n)+ac4.i(vi1p))/2
+let t_cm1 = -1/(1-1/(2*(v1*i2-i1*v2)+v1-i2))
+let v1 = (ac5.v(o2p)-ac5.v(o2n))/2
+let i1 = (ac5.i(vi2n)-ac5.i(vi2p))/2
+let v2 = (ac6.v(o2p)-ac6.v(o2n))/2
+let i2 = (ac6.i(vi2n)-ac6.i(vi2p))/2
+let t_int2 = -1/(1-1/(2*(v1*i2-i1*v2)+v1-i2))
+let v1 = (ac7.v(o2p)+ac7.v(o2n))/2
+let i1 = -(ac7.i(vi2n)+ac7.i(vi2p))/2
+let v2 = (ac8.v(o2p)+ac8.v(o2n))/2
+let i2 = -(ac8.i(vi2n)+ac8.i(vi2p))/2
+let t_cm2 = -1/(1-1/(2*(v1*i2-i1*v2)+v1-i2))
+
+let db_int1 = db(t_int1)
+let db_int2 = db(t_int2)
+let db_cm1 = db(t_cm1)
+let db_cm2 = db(t_cm2)
+let ph_int1 = 180/pi*cph(t_int1)
+let ph_int2 = 180/pi*cph(t_int2)
+let ph_cm1 = 180/pi*cph(t_cm1)
+let ph_cm2 = 180/pi*cph(t_cm2)
+meas ac fu_int1 when db_int1=0 fall=1
+meas ac fu_int2 when db_int2=0 fall=1
+meas ac fu_cm1 when db_cm1=0 fall=1
+meas ac fu_cm2 when db_cm2=0 fall=1
+meas ac phu_int1 find ph_int1 at=fu_int1
+meas ac phu_int2 find ph_int2 at=fu_int2
+meas ac phu_cm1 find ph_cm1 at=fu_cm1
+meas ac phu_cm2 find ph_cm2 at=fu_cm2
+
+* FIGURES
+let gain_int1_db = db_int1[0]
+let gain_int2_db = db_int2[0]
+let gain_cm1_db = db_cm1[0]
+let gain_cm2_db = db_cm2[0]
+let pm_int1_deg = 180+phu_int1
+let pm_int2_deg = 180+phu_int2
+let pm_cm1_deg = 180+phu_cm1
+let pm_cm2_deg = 180+phu_cm2
+let fu_int1_mhz = fu_int1/1e6
+let fu_int2_mhz = fu_int2/1e6
+let fu_cm1_mhz = fu_cm1/1e6
+let fu_cm2_mhz = fu_cm2/1e6
+let tail_vsd_margin1_mv = op1.tail_vsd_margin1_mv
+let tail_vsd_margin2_mv = op1.tail_vsd_margin2_mv
+let sum_cm1_v = op1.sum_cm1_v
+let sum_cm2_v = op1.sum_cm2_v
+let out_cm1_v = op1.out_cm1_v
+let out_cm2_v = op1.out_cm2_v
+print out_cm1_v out_cm2_v sum_cm1_v sum_cm2_v
+
+* A wrong operating point, or a loop whose low-frequency return ratio is not positive, voids the
+* run: no margin is printed and the missing vector below stops ngspice with an error.
+let sign_ok = real(t_int1[0]) gt 0 and real(t_int2[0]) gt 0 and real(t_cm1[0]) gt 0 and real(t_cm2[0]) gt 0
+if op1.op_ok and sign_ok
+  print tail_vsd_margin1_mv tail_vsd_margin2_mv
+  print gain_int1_db gain_int2_db gain_cm1_db gain_cm2_db
+  print fu_int1_mhz fu_int2_mhz fu_cm1_mhz fu_cm2_mhz
+  print pm_int1_deg pm_int2_deg pm_cm1_deg pm_cm2_deg
+else
+  echo "stability: operating point or loop sign wrong, margins not printed"
+  print operating_point_wrong
+end
+.endc
+.end

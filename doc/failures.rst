@@ -1,0 +1,88 @@
+Design failures
+===============
+
+Each entry is a failure met while building TABIS, with its cause and the fix.
+
+Amplifiers and bias
+-------------------
+
+- The first VBNC and VBPC diodes were narrow and strongly inverted, so they
+  left 0.31 V on the folding sinks and 0.43 V on the loads, and OTA1's gain
+  at the edge of its swing was 57 dB at tt.  They were resized.
+- The same diodes drifted unlike the cascodes with temperature (load Vsd
+  0.26 V cold against 0.35 V hot).  Moderate-inversion diodes (nfet W=1 L=2,
+  pfet W=1 L=1) now track the cascode Vgs.
+- With 20 uA and 30 uA folding branches OTA1 gave only 50 to 56 dB at the
+  edge of its swing at ss_hot, because gm·ro is about 35 at 0.2 V per device
+  and a longer L did not help.  The branches were cut to 12 uA and 22 uA and
+  every current source and cascode made twice as wide (64 dB).  OTA1 draws
+  45 uA in place of the 100 uA first planned.
+- Widening the OTA pfets without the bias replicas broke the mirror ratios
+  (40 dB gain).  Every width is now set from shared current densities.
+- In ngspice ``let``, the characters ``<`` and ``>`` are redirections, which
+  gave a wrong value and a stray file.  The benches use ``lt`` and ``gt``.
+- An ``if`` on a missing vector is simply false, so a stability figure could
+  pass silently.  The test is written as "operating point good", so a
+  missing value fails.
+- ``quit N`` returns 0 in batch mode.  A bad operating point now leaves the
+  margins unprinted and raises an error instead.
+- The bench's tail replica kept an old size after the tail was resized.  It
+  is derived from the OTA's sizes again.
+- A 1e12 H DC closure threw the summing node to 4.7 V in a transient check.
+  Transient checks use a 1 Gohm closure; the AC bench keeps the inductor.
+- OTA2's input pair was first drawn at half width (42.5 um² a device).  It is
+  85 um² as in OTA1, for the lvt's larger mismatch.
+
+Switches
+--------
+
+- The boost pass pfet at 2/0.15 leaked 96 nA per bootstrap at ff_hot in
+  power-down, 0.39 uA over the four bootstraps.  At 0.42/0.5 it leaks about
+  0.1 nA.
+- In an 8-transistor bootstrap the gate was pulled down only to the bottom
+  of the boost capacitor.  Once that pull-down was weakened the input switch
+  stayed on through phase 2 at ss_cold (30 mV error).  A cascoded pull-down
+  to VSS on P1DB fixed it.
+- The pull-down cascode alone held Vds = Vin + Vtn, 1.75 V at ss_cold.  A
+  pfet now holds its foot at VDD in phase.
+- The cascode saw 2.4 V as P1DB rose, because its foot fell faster than its
+  gate.  A weak foot device and a 25 fF foot capacitor bring it to 2.05 V
+  for about 0.1 ns.
+- About 80 ps of P1D/P1DB skew caused 0.12 V overshoots, reduced by a
+  narrower gate-to-bottom device and a weak pass pfet.
+- A 200 fF boost capacitor in sw2 drew about 0.2 pC from OTA1's output at
+  each P1D.  It was halved to 100 fF.
+- The switch bench first used a VCVS with a gain of 1e4 for the OTA, which
+  stopped on "timestep too small" and added a false 0.1 mV error.  It uses a
+  one-pole gm fixture with a gain of 1e6.
+- Sampling error read at the end of P1D included the top-plate opening.  It
+  is read when P1 opens, which is the sampling instant.
+
+Comparator, clock generator and sequencer
+-----------------------------------------
+
+- With a strong tail and only parasitic capacitance, the comparator's
+  integration phase lasted about 10 ps and all 27 decisions on 1 mV were
+  wrong at a 1 ns step.  A 6 uA limiter and 20 fF on XP and XN slow it to a
+  few ns, and the decisions are right from 0.01 ns to 1 ns steps.
+- A long-channel tail gated by STB was kicked to 2.3 V at a 1.3 V common
+  mode and flipped decisions.  The STB switch and the limiter are now
+  separate devices, with the limiter's gate on VDD.
+- A NAND latch on OA and OB loaded them by its stored state.  Inverters and
+  a NOR latch follow now.
+- The symmetric latch sat at mid-rail at the operating point and drew 75 uA
+  in power-down.  RST clears it through a spare NOR input on each side.
+- With the DAC select built as NAND and AND of P2D, the select margin was
+  only 0.05 ns at ff_hot.  It is built from P2DB (1.2 to 3.1 ns).
+- P1 could finish a GCLK pulse after RUN fell, because the clock gate holds
+  while CLK is high.  RUN is an input of the P1 gate.
+- With the default trapezoidal integration at a 1 ns step the sequencer
+  missed an edge and later double-stepped.  The whole-circuit benches use
+  Gear integration.  The same trapezoidal run also read one decision on DOUT
+  that differed from the one the DAC used (+0.78% FS of mean error at tt),
+  which the Gear run does not show.
+- The phase delays first used res_xhigh_po, which loses its temperature
+  coefficient in ngspice.  They use res_high_po, 6.6 times longer.
+- Without ``read_liberty -lib`` Yosys failed ``check -assert``.  It also made
+  one reset inverter per flop (fixed with ``opt`` after ``dfflibmap``) and
+  picked lpflow cells, which are excluded now.

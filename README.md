@@ -1,0 +1,74 @@
+# TABIS
+
+TABIS is a second-order, single-bit, fully differential switched-capacitor
+delta-sigma modulator for SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 85 C). It is
+a hard macro for a microcontroller's sensor ADC that sleeps between
+conversions. Its target is 78 dB peak SNDR over a 4 kHz band at a 1.024 MHz
+clock (OSR 128). The loop is the Boser-Wooley structure with two delaying
+integrators, scaled with a1 = 0.25, a2 = 0.5 and b2 = 0.25, so the noise
+transfer function is (1 - z^-1)^2.
+
+```
+          VREFP VREFN                    VREFP VREFN                 VCM
+             |    |                         |    |                    |
+ INP --+  +--+----+--+   v1p/v1n     +------+----+--+   v2p/v2n   +---+-------+
+ INN --+--| int1 a1  |-------------->| int2 a2, b2  |------------>| StrongARM |--+--> DOUT
+          | OTA1 FC  |               | OTA2 FC      |             | + SR latch|  |
+          | SC CMFB  |<---- y -------| SC CMFB      |<---- y -----+-----------+  |
+          +----------+               +--------------+                            |
+              ^ p1 p1d p2 p2d y, rst      ^                           ^ strobe    |
+ CLK --> clkgen (buffer, gate, non-overlap, DAC select) ----------------+         |
+ PD ---> sequencer (kit cells) ---> bias_en, rst, run, VALID --> VALID           |
+ IBIAS -> bias (mirrors, cascode levels, power-down clamps) --> OTA1, OTA2, comp  |
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| INP, INN | input | differential input around VDD/2, full scale ±1.0 V differential |
+| VREFP, VREFN | input | VDD/2 + 0.5 V and VDD/2 - 0.5 V |
+| VCM | input | VDD/2, output common mode of both integrators |
+| IBIAS | input | 10 uA sourced into the macro |
+| CLK | input | 1.024 MHz, 50% duty, high is the sampling phase |
+| PD | input | power-down, active high, asynchronous |
+| DOUT | output | bitstream, 1 for a positive decision, changes after the rising edge of CLK and is read on its falling edge, 0 while VALID is low |
+| VALID | output | data valid, rises 8 gated clocks after the synchronised release of PD |
+
+## Building and testing
+
+Two commands are used in a fresh clone:
+
+- `make` netlists every xschem cell, synthesises the sequencer to
+  sky130_fd_sc_hd cells, and runs the whole modulator at tt on a quarter-scale
+  DC input. The mean bench prints the plain and corrected bitstream means.
+- `make test` runs the unit tests of the measurement code and then
+  `signoff run` whole on each configuration in signoff/.
+
+The project needs these tools on PATH: `signoff` (the sign-off command),
+ngspice, xschem, Yosys, Icarus Verilog, GNU make and Python 3 with NumPy.
+pytest is installed by `.ci/run`. The SKY130 kit is read from `$PDK_ROOT`.
+
+`signoff` judges the benches against the rows of the specification. Only a
+run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in `signoff/pending`, which lists every unmet
+row and every part not built yet, with its reason.
+
+## Layout of the sources
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells as xschem schematics |
+| spice/ | integrator levels and the top level as plain SPICE |
+| rtl/, synth/ | the sequencer in SystemVerilog and its synthesis to kit cells |
+| benches/ | ngspice decks and their post-processing |
+| model/ | the int1 settling characterisation and fit |
+| meas/ | measurement code: bitstream mean, sinc3 and sine fit, settling error |
+| tests/ | unit tests, test inputs (cases/) and planted faults (faults/) |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | cells and ports, design review, design failures |
