@@ -14,6 +14,7 @@ import numpy as np  # noqa: E402
 from meas import bitmean, waves  # noqa: E402
 
 CLOCK_PERIOD = 1.0 / 1.024e6
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def run_dir():
@@ -93,4 +94,22 @@ def command_deck(bench):
         if line.lower().startswith(".include "):
             line = ".include @ROOT@/" + line.split(None, 1)[1]
         body.append(line)
-    return "\n".join([lines[0], ".include @HEADER@", ".include @NETLIST@"] + body) + "\n"
+    # The sequencer's kit cells are not in the sign-off netlist of a command bench, so the kit's
+    # library follows it; its copies of cells already defined are ignored with a warning.
+    return "\n".join([lines[0], ".include @HEADER@", ".include @NETLIST@", f".include {STDCELLS}"] + body) + "\n"
+
+
+def supply_current(time, branch, clock, clocks):
+    """Average current drawn from a voltage source over the last whole clocks, from its branch current.
+
+    ngspice gives a source's branch current flowing into its + node, so a
+    supply that delivers current reads negative.
+    """
+    high = float(np.max(clock))
+    rises = waves.crossings(time, clock, high / 2, "rise")
+    if rises.size < clocks + 1:
+        raise waves.WaveError(f"only {rises.size} clocks in the record, {clocks + 1} needed")
+    start, end = rises[-clocks - 1], rises[-1]
+    grid = np.linspace(start, end, 20001)
+    charge = np.trapezoid(np.interp(grid, time, branch), grid)
+    return -charge / (end - start)

@@ -1,5 +1,5 @@
 * TABIS settle: int1 full-scale steps with the opposite feedback, int2 as load
-.option num_threads=1 method=gear reltol=1e-4 vntol=1e-7
+.option num_threads=1 method=gear klu reltol=1e-4 vntol=1e-7
 .include spice/tabis_int1.spice
 .include spice/tabis_int2.spice
 

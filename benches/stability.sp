@@ -14,13 +14,26 @@ rcm vcm_s vcm 100
 ibias 0 ibias 10u
 ribias ibias 0 10meg
 
-* PHASE 2 HELD: P2 and P2D high, P1 and RST low
+* PHASE 2 HELD: P2 and P2D high, P1, P1D and RST low
 vp1 p1 0 0
 vp1b p1b 0 {vdd}
 vp2 p2 0 {vdd}
 vp2b p2b 0 0
+vp1d p1d 0 0
+vp1db p1db 0 {vdd}
+vp2d p2d 0 {vdd}
+vp2db p2db 0 0
 vrst rst 0 0
 vrstb rstb 0 {vdd}
+* DAC with y = 1: the P halves on VREFP, the N halves on VREFN
+vdpp dpp_b 0 0
+vdpn dpn 0 0
+vdnp dnp_b 0 {vdd}
+vdnn dnn 0 {vdd}
+vinp inp_s 0 {vdd/2}
+rinp inp_s inp 1k
+vinn inn_s 0 {vdd/2}
+rinn inn_s inn 1k
 ven en 0 {vdd}
 xbias vdd vss ibias en vbp vbpc vbnc vbn tabis_bias
 
@@ -28,27 +41,26 @@ xbias vdd vss ibias en vbp vbpc vbnc vbn tabis_bias
 xota1 vdd vss x1n x1p ao1p ao1n cmc1 vbp vbpc vbnc vbn tabis_ota1
 xcmfb1 vdd vss o1p o1n cmc1 vcm vbn p1 p1b p2 p2b rst rstb tabis_cmfb1
 xcap1 vss b1p t1p b1n t1n x1p o1p x1n o1n tabis_cap1
-* top plates onto the summing nodes, DAC with y = 1
-xs1tp t1p p2 x1p vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs1tn t1n p2 x1n vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs1dp b1p p2b vrefp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs1dn b1n p2 vrefn vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1 vdd vss inp inn vrefp vrefn vcm b1p b1n t1p t1n x1p x1n o1p o1n
++ p1 p1b p1d p1db p2 p2b dpp_b dpn dnp_b dnn rst rstb tabis_sw1
 
 * SECOND INTEGRATOR
 xota2 vdd vss x2n x2p ao2p ao2n cmc2 vbp vbpc vbnc vbn tabis_ota2
 xcmfb2 vdd vss o2p o2n cmc2 vcm vbn p1 p1b p2 p2b rst rstb tabis_cmfb2
 xcap2 vss b2p t2p d2p b2n t2n d2n x2p o2p x2n o2n tabis_cap2
-xs2tp t2p p2 x2p vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs2tn t2n p2 x2n vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs2bpn b2p p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2bpp b2p p2b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2bnn b2n p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2bnp b2n p2b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2dp d2p p2b vrefp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs2dn d2n p2 vrefn vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw2 vdd vss o1p o1n vrefp vrefn vcm b2p b2n d2p d2n t2p t2n x2p x2n o2p o2n
++ p1 p1b p1d p1db p2 p2b p2d p2db dpp_b dpn dnp_b dnn rst rstb tabis_sw2
 * comparator inputs, est.
 ccompp o2p 0 10f
 ccompn o2n 0 10f
+
+* OPERATING-POINT HINTS
+* Without them the first Newton steps diverge once the switch cells' bootstraps are in, and neither
+* gmin nor source stepping recovers. They only start the solution at the expected point.
+.nodeset v(o1p)={vdd/2} v(o1n)={vdd/2} v(ao1p)={vdd/2} v(ao1n)={vdd/2} v(x1p)={vdd/2-0.5}
++ v(x1n)={vdd/2-0.5} v(t1p)={vdd/2-0.5} v(t1n)={vdd/2-0.5}
+.nodeset v(o2p)={vdd/2} v(o2n)={vdd/2} v(ao2p)={vdd/2} v(ao2n)={vdd/2} v(x2p)={vdd/2-0.5}
++ v(x2n)={vdd/2-0.5} v(t2p)={vdd/2-0.5} v(t2n)={vdd/2-0.5}
 
 * LOOP PROBES
 * Each output is broken by a series source (vi) with a current source (ii) on the network side; the

@@ -75,7 +75,7 @@ def deck(clocks, reset_clocks=2):
 .include @NETLIST@
 .include @ROOT@/spice/tabis_int1.spice
 .include @ROOT@/spice/tabis_int2.spice
-.option num_threads=1 method=gear reltol=1e-4 vntol=1e-7
+.option num_threads=1 method=gear klu reltol=1e-4 vntol=1e-7
 vdd vdd_s 0 {{vdd}}
 rvdd vdd_s vdd 1
 vss vss 0 0
@@ -162,8 +162,8 @@ def main():
     report("points", len(rows))
     report("step_min_v", step.min())
     report("step_max_v", step.max())
-    worst_pct = 100.0 * np.max(np.abs(np.concatenate([error_p2, error_p1])) / np.maximum(np.abs(A1 * step), 0.05))
-    report("worst_error_pct_of_step", worst_pct)
+    scale = np.maximum(np.abs(A1 * step), 0.05)
+    report("worst_error_pct_of_step", 100.0 * max(np.max(np.abs(error_p2) / scale), np.max(np.abs(error_p1) / scale)))
 
     for label, error in (("p2", error_p2), ("p1", error_p1)):
         terms, residual = settling.fit(step, start, error, 3, 1)
@@ -172,10 +172,10 @@ def main():
         report(f"fit_{label}_residual_uv", 1e6 * residual)
         report(f"fit_{label}_peak_uv", 1e6 * np.max(np.abs(error)))
 
-    # Static error against the ideal a1 step, as a polynomial in the settled output
-    terms, residual = settling.fit(settled, np.zeros_like(settled), static, 3, 0)
-    for (i, _), value in terms:
-        report(f"static_o{i}", value)
+    # Static error against the ideal a1 step: gain compression shows in the powers of the settled output
+    terms, residual = settling.fit(step, settled, static, 1, 3)
+    for (i, j), value in terms:
+        report(f"static_s{i}_o{j}", value)
     report("static_residual_uv", 1e6 * residual)
     report("cpu_s", cpu_seconds(log), 4)
 
