@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/spice/%.spice)
 
 .PHONY: all netlists seq
-all: netlists
+all: build demo
 
 netlists: $(NETLISTS)
 
@@ -16,20 +16,18 @@ build/spice/%.spice: xschem/%.sch
 	$(XSCHEM) -o $(@D) -N $(@F) $< >/dev/null
 	@test -s $@
 
--include synth/seq.mk
+include synth/seq.mk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: build demo test unit signoff
-all: build demo
-
 build: netlists seq
 
 # Quarter-scale DC input at the typical corner, corrected mean printed by the bench
 demo: build
 	signoff sim signoff/tabis.toml mean --corner tt --samples 0
 
-unit:
+unit: seq
 	$(PYTHON) -m pytest -q tests
 
 signoff: build

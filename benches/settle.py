@@ -7,9 +7,7 @@ from meas import settling, waves
 
 HALF = CLOCK_PERIOD / 2
 GUARD = 2e-9
-
 A1 = 0.25
-STEP_TOLERANCE = 0.02
 
 data = load("settle.txt", ["v(clk)", "v(p1d)", "v(o1p)", "v(o1n)", "v(inp)", "v(inn)",
                            "v(vrefp)", "v(vrefn)", "v(xint1.b1p)", "v(xint1.b1n)"])
@@ -27,24 +25,24 @@ def at(t):
 
 
 # STEPS IN PHASE 2, HOLD IN PHASE 1
-errors = {}
+# Each error is taken against the ideal full-scale step from the pin voltages, so a static error or a
+# step that is not the full-scale one shows in the figure. The stretched phases give the settled
+# value too, whose distance from the end-of-phase value is the dynamic part alone.
+errors, dynamic = {}, {}
 for k, label, decision in ((7, "rise", -1), (8, "fall", 1)):
     start = at(fall[k])
-    # The row holds for a full-scale step with the opposite feedback, so a step that is not one voids the run.
     applied = waves.sample(time, data["v(inp)"] - data["v(inn)"], fall[k] - GUARD)[0]
     reference = waves.sample(time, data["v(vrefp)"] - data["v(vrefn)"], rise[k + 1] - GUARD)[0]
-    expected = A1 * (applied - decision * reference)
-    if abs(at(rise[k + 1] - GUARD) - start - expected) > STEP_TOLERANCE * abs(expected):
-        raise SystemExit(f"clock {k}: v1 stepped {at(rise[k + 1] - GUARD) - start:.4f} V, "
-                         f"a full-scale step with the opposite feedback gives {expected:.4f} V")
-    errors[f"p2_{label}"] = settling.step_error_pct(at(fall[k] + HALF), at(rise[k + 1] - GUARD), start)
-    settled = at(rise[k + 1] - GUARD)
-    errors[f"p1_{label}"] = (100.0 * (at(rise[k + 1] + HALF) - at(fall[k + 1] - GUARD))
-                             / (settled - start))
+    ideal = start + A1 * (applied - decision * reference)
+    errors[f"p2_{label}"] = settling.step_error_pct(at(fall[k] + HALF), ideal, start)
+    errors[f"p1_{label}"] = settling.step_error_pct(at(rise[k + 1] + HALF), ideal, start)
+    dynamic[f"p2_{label}"] = settling.step_error_pct(at(fall[k] + HALF), at(rise[k + 1] - GUARD), start)
+    dynamic[f"p1_{label}"] = settling.step_error_pct(at(rise[k + 1] + HALF), at(fall[k + 1] - GUARD), start)
+    report(f"step_{label}_v", at(rise[k + 1] - GUARD) - start)
 for name, value in errors.items():
     report(f"error_{name}_pct", value)
-report("step_rise_v", at(rise[8] - GUARD) - at(fall[7]))
-report("step_fall_v", at(rise[9] - GUARD) - at(fall[8]))
+for name, value in dynamic.items():
+    report(f"dynamic_{name}_pct", value)
 report("error_pct", abs(settling.worst(list(errors.values()))))
 
 # SAMPLING ERROR

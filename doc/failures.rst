@@ -81,8 +81,27 @@ Comparator, clock generator and sequencer
   Gear integration.  The same trapezoidal run also read one decision on DOUT
   that differed from the one the DAC used (+0.78% FS of mean error at tt),
   which the Gear run does not show.
+- With ngspice's device bypass (``.option bypass=1``) the sequencer's VALID
+  fell at 276 us and rose again 3.5 us later at ss_cold, because a flop's
+  state was not re-evaluated.  The same run without bypass counts correctly.
+  Bypass is off in every bench, which costs about 30% more CPU time.
+- With a 10 ns maximum time step the clock gate dropped one GCLK pulse at
+  282 us in mismatch sample 2 at tt, and the counter started again, so
+  VALID fell for 8 clocks.  The same sample with a 5 ns maximum step keeps
+  every pulse.  The whole-circuit benches use a 5 ns maximum step.
 - The phase delays first used res_xhigh_po, which loses its temperature
   coefficient in ngspice.  They use res_high_po, 6.6 times longer.
 - Without ``read_liberty -lib`` Yosys failed ``check -assert``.  It also made
   one reset inverter per flop (fixed with ``opt`` after ``dfflibmap``) and
   picked lpflow cells, which are excluded now.
+
+Benches
+-------
+
+- The stability bench's operating point did not converge once the real
+  switch cells replaced kit devices held on (gmin and source stepping both
+  failed).  ``.nodeset`` hints at the expected summing-node and output
+  levels let it converge, with the same DC closure.
+- The command decks of the quarter and model benches missed the
+  sequencer's kit cells, which the sign-off netlist of a command bench does
+  not carry.  The decks include the kit's cell library after that netlist.
