@@ -9,7 +9,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk valid vdd#branch
-tran 1n 40u 0 5n
+tran 1n 40u 0 2n
 rusage trantime
 wrdata supply.txt v(clk) v(valid) i(vdd)
 .endc

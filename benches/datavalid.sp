@@ -10,7 +10,7 @@ set wr_singlescale
 set wr_vecnames
 save clk pd valid vdd xdut.o1p xdut.o1n xdut.o2p xdut.o2n xdut.xint1.x1p xdut.xint1.x1n
 + xdut.xint2.x2p xdut.xint2.x2n
-tran 1n 21u 0 5n
+tran 1n 21u 0 2n
 rusage trantime
 wrdata datavalid.txt v(clk) v(pd) v(valid) v(vdd) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p)
 + v(xdut.o2n) v(xdut.xint1.x1p) v(xdut.xint1.x1n) v(xdut.xint2.x2p) v(xdut.xint2.x2n)

@@ -9,7 +9,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk dout valid xdut.o1p xdut.o1n
-tran 1n 300u 0 5n
+tran 1n 300u 0 2n
 rusage trantime
 wrdata modulator.txt v(clk) v(dout) v(valid) v(xdut.o1p) v(xdut.o1n)
 .endc

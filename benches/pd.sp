@@ -9,7 +9,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk vdd#branch
-tran 1n 20u 0 5n
+tran 1n 20u 0 2n
 rusage trantime
 wrdata supply.txt v(clk) i(vdd)
 .endc

@@ -88,7 +88,15 @@ Comparator, clock generator and sequencer
 - With a 10 ns maximum time step the clock gate dropped one GCLK pulse at
   282 us in mismatch sample 2 at tt, and the counter started again, so
   VALID fell for 8 clocks.  The same sample with a 5 ns maximum step keeps
-  every pulse.  The whole-circuit benches use a 5 ns maximum step.
+  every pulse.
+- With a 5 ns maximum step the phase-1 latch's output Y fell from 1 to 0
+  about 9 ns after CLK fell, while its gate, data and reset were steady
+  (tone bench at tt, 199.9 us, and the quarter bench at ss_cold).  DOUT had
+  already been read, so DOUT and the DAC disagreed on two decisions, and
+  the tone SINAD read 28 dB and the ss_cold mean 1.56% FS.  The flip comes
+  with a large step in which the latch's small nodes change state inside
+  the charge tolerance.  The same run with a 2 ns maximum step keeps Y, so
+  the whole-circuit benches use 2 ns.
 - The phase delays first used res_xhigh_po, which loses its temperature
   coefficient in ngspice.  They use res_high_po, 6.6 times longer.
 - Without ``read_liberty -lib`` Yosys failed ``check -assert``.  It also made

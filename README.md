@@ -22,6 +22,31 @@ transfer function is (1 - z^-1)^2.
  IBIAS -> bias (mirrors, cascode levels, power-down clamps) --> OTA1, OTA2, comp  |
 ```
 
+## Design
+
+Both integrators sample on the bottom plate. In phase 1 (CLK high) the top
+plates of Cs1 sit at VREFN, the input pair's common mode, and bootstrapped
+lvt nfets put INP and INN on the bottom plates. In phase 2 the bottom plates
+go to VREFP or VREFN by the decision, and the charge moves into Cf1. int2
+samples v1 in phase 1 through bootstrapped switches and integrates v1 and
+its own DAC charge (Cd2) in phase 2. The comparator is strobed when P2D
+falls and its decision passes a latch that is open in phase 1 only, so the
+DAC select never moves while a phase-2 switch is closed.
+
+| Cell | Contents | Main sizes |
+|---|---|---|
+| tabis_bias | IBIAS diode, mirror chain, cascode levels, power-down clamps | 20 uA in all, no self-biased loop |
+| tabis_ota1 | folded cascode, pfet_01v8_lvt pair | pair W/L = 42.5/2 (85 um²), 20 uA tail, 12 uA loads, 22 uA sinks, 45 uA in all |
+| tabis_cmfb1 | switched-capacitor CMFB | 100 fF sense, 50 fF refresh a side |
+| tabis_sw1 | bootstrapped input switches, DAC, top-plate and reset switches | input lvt nfet 4/0.15, 200 fF boost |
+| tabis_cap1 | MIM array, unit 125 fF | Cs1 4 units, Cf1 16 units a side |
+| tabis_ota2, tabis_cmfb2, tabis_sw2, tabis_cap2 | second integrator | half current; pair kept at 85 um²; Cs2 2, Cd2 1, Cf2 4 units |
+| tabis_comp | StrongARM, NOR latch, phase-1 latch | lvt nfet pair 4/0.15, 6 uA limiter |
+| tabis_clkgen | CLK buffer, clock gate, non-overlap generator, DAC select | poly-RC phase delays of about 4 ns |
+| tabis_seq | release synchroniser, reset and VALID counter | 15 kit cells, 6 flops |
+
+Port and net conventions are in doc/cells.rst.
+
 ## Results
 
 RESULTS_TABLE
