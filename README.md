@@ -49,7 +49,49 @@ Port and net conventions are in doc/cells.rst.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from schematic simulation (there is no layout yet), in the
+sign-off run `signoff run signoff/tabis.toml` of a clean clone on
+2026-12-23, and are the worst over the corners each row covers. Corners are
+tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot
+(1.98 V, 85 C).
+
+| Figure | Limit | Result | Corner | Status |
+|---|---|---|---|---|
+RESULT_ROWS
+
+Rows not listed are open and stand in signoff/pending with their reasons:
+the peak SNDR and the model agreement (the real-number model is not built
+yet), and the sequencer's bench, reset test and flow.
+
+The int1 settling error includes the static error against the ideal
+full-scale step (about 0.045%, from OTA1's 66 dB loop gain). The dynamic part
+against the settled value is below 0.003% at every corner. The model bench's
+fit of the end-of-phase error is below 0.1 uV at every corner, so settling
+and slewing add no distortion that the model has to carry.
+
+### Simulation set-up
+
+The whole-circuit benches use Gear integration, the KLU solver and a 2 ns
+maximum time step, without device bypass. Coarser steps, trapezoidal
+integration or bypass each gave a wrong sequencer count or a latch that
+changed state while its inputs were steady; doc/failures.rst has the cases.
+The whole circuit takes CPU_FIGURE CPU-s per clock, which is over the
+2 CPU-s target, so the sign-off run takes CI_TIME on this 8-core machine and
+would take about three times as long on two cores.
+
+## Known limitations
+
+- The comparator's lvt nfet pair resolves a 1 mV input only down to an
+  input common mode of about 0.55 V at ss_cold. At a 0.4 V common mode the
+  clkgen bench gets 4 of 9 decisions wrong there. In operation the common
+  mode is held at VDD/2 by int2's CMFB.
+- The bootstraps put up to 2.1 V across a device for about 0.1 ns at their
+  clock edges (ff_hot). In steady state no device sees more than VDD. The
+  boosted nodes also reverse-bias their wells by up to 3.2 V, which has not
+  been checked against the kit's junction limits.
+- The mismatch run covers what the kit's statistical models cover. Wiring
+  asymmetry and layout-dependent charge injection are not in it, since
+  nothing is drawn yet.
 
 ## Ports
 
