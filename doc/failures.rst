@@ -95,8 +95,10 @@ Comparator, clock generator and sequencer
   already been read, so DOUT and the DAC disagreed on two decisions, and
   the tone SINAD read 28 dB and the ss_cold mean 1.56% FS.  The flip comes
   with a large step in which the latch's small nodes change state inside
-  the charge tolerance.  The same run with a 2 ns maximum step keeps Y, so
-  the whole-circuit benches use 2 ns.
+  the charge tolerance.  The same run with a 2 ns maximum step keeps Y
+  there, so the whole-circuit benches use 2 ns.  The sign-off run at 2 ns
+  still shows one such flip in the 640 clocks of the tone bench (44.3 dB),
+  so the cause is not closed and the tone row is listed as open.
 - The phase delays first used res_xhigh_po, which loses its temperature
   coefficient in ngspice.  They use res_high_po, 6.6 times longer.
 - Without ``read_liberty -lib`` Yosys failed ``check -assert``.  It also made

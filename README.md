@@ -57,11 +57,27 @@ tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot
 
 | Figure | Limit | Result | Corner | Status |
 |---|---|---|---|---|
-RESULT_ROWS
+| int1 settling error (settle) | at most 0.1 % | 0.064554 (0.045266 to 0.064554) % | ff_hot | met |
+| corrected mean, quarter-scale DC (quarter) | at least -1, at most 1 % FS | -0.0024717 (-0.0024717 to 0.00031758) % FS | ss_hot | met |
+| corrected mean under mismatch, mean ± 3 sigma of 6 samples (mean) | at least -1, at most 1 % FS | 0.82948 (-0.57686 to 0.82948) % FS | tt, 3sigma of 6 samples | met |
+| SINAD, -6 dBFS 2 kHz, sinc3 by 32 (tone) | at least 50 dB | 44.262 dB | tt | missed |
+| data-valid time after PD release (datavalid) | at most 16 us | 8.9669 (8.9661 to 8.9669) us | ss_cold | met |
+| output common mode error at VALID (datavalid) | at most 50 mV | 26.994 (14.164 to 26.994) mV | tt | met |
+| power-down current, CLK running (pd) | at most 1 uA | 0.045644 uA | ff_hot | met |
+| active supply current (active) | at most 400 uA | 88.855 uA | tt | met |
+| int1 phase margin (stability) | at least 60 deg | 80.949 (80.949 to 84.741) deg | ff_hot | met |
+| int2 phase margin (stability) | at least 60 deg | 81.823 (81.823 to 85.653) deg | ff_hot | met |
+| int1 CMFB phase margin (stability) | at least 45 deg | 80.292 (80.292 to 81.718) deg | ss_cold | met |
+| int2 CMFB phase margin (stability) | at least 45 deg | 81.838 (81.838 to 82.215) deg | ff_hot | met |
+| P2D fall to first DAC-select change (clkgen) | at least 0 ns | 1.215 (1.215 to 3.141) ns | ff_hot | met |
+| power-down current at tt (pd) | at most 1 uA | 0.0086337 uA | tt | met |
 
-Rows not listed are open and stand in signoff/pending with their reasons:
-the peak SNDR and the model agreement (the real-number model is not built
-yet), and the sequencer's bench, reset test and flow.
+The tone row is missed at tt: at one of 640 clocks the decision read on
+DOUT differs from the one the DAC used, because the phase-1 latch output
+changes early in phase 2 with steady inputs. It stands in signoff/pending.
+Rows not listed are open there too: the peak SNDR and the model agreement
+(the real-number model is not built yet), and the sequencer's bench, reset
+test and flow.
 
 The int1 settling error includes the static error against the ideal
 full-scale step (about 0.045%, from OTA1's 66 dB loop gain). The dynamic part
@@ -75,8 +91,8 @@ The whole-circuit benches use Gear integration, the KLU solver and a 2 ns
 maximum time step, without device bypass. Coarser steps, trapezoidal
 integration or bypass each gave a wrong sequencer count or a latch that
 changed state while its inputs were steady; doc/failures.rst has the cases.
-The whole circuit takes CPU_FIGURE CPU-s per clock, which is over the
-2 CPU-s target, so the sign-off run takes CI_TIME on this 8-core machine and
+The whole circuit takes 2.4 to 2.9 (quarter, mean and tone benches, 2 ns step, 8 jobs in parallel) CPU-s per clock, which is over the
+2 CPU-s target, so the sign-off run takes about 45 minutes on this 8-core machine and
 would take about three times as long on two cores.
 
 ## Known limitations
