@@ -51,7 +51,7 @@ Port and net conventions are in doc/cells.rst.
 
 All figures come from schematic simulation (there is no layout yet), in the
 sign-off run `signoff run signoff/tabis.toml` of a clean clone on
-2026-12-23, and are the worst over the corners each row covers. Corners are
+2026-12-23 (commit "Whole-circuit benches at a 2 ns maximum step"), and are the worst over the corners each row covers. Corners are
 tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot
 (1.98 V, 85 C).
 
@@ -80,10 +80,11 @@ Rows not listed are open there too: the peak SNDR and the model agreement
 test and flow.
 
 The int1 settling error includes the static error against the ideal
-full-scale step (about 0.045%, from OTA1's 66 dB loop gain). The dynamic part
-against the settled value is below 0.003% at every corner. The model bench's
-fit of the end-of-phase error is below 0.1 uV at every corner, so settling
-and slewing add no distortion that the model has to carry.
+full-scale step (about 0.045%, from OTA1's 66 dB loop gain). In earlier
+`signoff sim` runs of the settle bench at each corner (schematic, same
+day), the dynamic part against the settled value stayed below 0.003%, and
+the model bench's fit of the end-of-phase error stayed below 0.1 uV, so
+settling and slewing add no distortion that the model has to carry.
 
 ### Simulation set-up
 
