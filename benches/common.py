@@ -14,6 +14,9 @@ import numpy as np  # noqa: E402
 from meas import bitmean, waves  # noqa: E402
 
 CLOCK_PERIOD = 1.0 / 1.024e6
+A1, VREF = 0.25, 1.0
+V1_LEAD = 2e-9
+LEAST_CLOCKS = 8
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -24,8 +27,8 @@ def run_dir():
     return Path(folder)
 
 
-def load(name, columns, folder=None):
-    return waves.read_wrdata((folder or run_dir()) / name, ["time"] + columns)
+def load(name, columns, folder=None, optional=()):
+    return waves.read_wrdata((folder or run_dir()) / name, ["time"] + columns, optional)
 
 
 def cpu_seconds(log):
@@ -41,25 +44,74 @@ def report(name, value, digits=5):
     print(f"{name} = {value:.{digits}g}")
 
 
-def decisions_after_valid(data, count):
-    """DOUT and v1 at each CLK fall once VALID is high: count decisions, count + 1 states.
+def report_all(figures):
+    """Each figure as name = number; a list (clock indices) goes on a line of its own that is no figure."""
+    for name, value in figures.items():
+        if isinstance(value, list):
+            print(f"{name}: {' '.join(str(item) for item in value) or 'none'}")
+        else:
+            report(name, value)
+
+
+def logic_threshold(data):
+    return float(np.max(data["v(clk)"])) / 2
+
+
+def clocks_after_valid(data, count=None, least=LEAST_CLOCKS):
+    """CLK falls once VALID has risen, and the time of that rise.
+
+    count clocks take count + 1 falls, the last one closing the last clock.
+    Without a count every whole clock of the record is taken, at least least.
+    """
+    time = data["time"]
+    level = logic_threshold(data)
+    valid = waves.crossings(time, data["v(valid)"], level, "rise")
+    if valid.size != 1:
+        raise waves.WaveError(f"VALID rose {valid.size} times")
+    falls = waves.crossings(time, data["v(clk)"], level, "fall")
+    falls = falls[falls > valid[0]]
+    needed = (least if count is None else count) + 1
+    if falls.size < needed:
+        raise waves.WaveError(f"only {falls.size} CLK falls after VALID, {needed} needed")
+    if count is not None:
+        falls = falls[:needed]
+    return falls, valid[0]
+
+
+def read_clocks(data, falls):
+    """DOUT at each CLK fall but the last, and v1 ahead of every fall.
 
     DOUT changes after the rising edge and is read on the falling edge, and v1
     is taken 2 ns ahead of that edge, at the end of phase 1.
     """
     time = data["time"]
-    high = float(np.max(data["v(clk)"]))
-    valid = waves.crossings(time, data["v(valid)"], high / 2, "rise")
-    if valid.size != 1:
-        raise waves.WaveError(f"VALID rose {valid.size} times")
-    falls = waves.crossings(time, data["v(clk)"], high / 2, "fall")
-    falls = falls[falls > valid[0]]
-    if falls.size < count + 1:
-        raise waves.WaveError(f"only {falls.size} clocks after VALID, {count + 1} needed")
-    falls = falls[: count + 1]
-    dout = waves.sample(time, data["v(dout)"], falls[:count])
-    v1 = waves.sample(time, data["v(xdut.o1p)"] - data["v(xdut.o1n)"], falls - 2e-9)
-    return bitmean.decisions(dout, high / 2), v1, valid[0]
+    bits = bitmean.decisions(waves.sample(time, data["v(dout)"], falls[:-1]), logic_threshold(data))
+    v1 = waves.sample(time, data["v(xdut.o1p)"] - data["v(xdut.o1n)"], falls - V1_LEAD)
+    return bits, v1
+
+
+def decisions_after_valid(data, count):
+    """DOUT and v1 at each CLK fall once VALID is high: count decisions, count + 1 states."""
+    falls, valid = clocks_after_valid(data, count)
+    bits, v1 = read_clocks(data, falls)
+    return bits, v1, valid
+
+
+def lost_state(data, bits, v1, inputs):
+    """DOUT against the decision the DAC used, GCLK pulses against CLK, and VALID edges.
+
+    The DAC's decision at clock k comes from the int1 step that follows it,
+    with inputs[k] the differential input at that clock's CLK fall. Clock 0 is
+    the first CLK fall after VALID rises.
+    """
+    time = data["time"]
+    level = logic_threshold(data)
+    used, margin = bitmean.dac_decisions(v1, inputs, A1, VREF)
+    disagree = np.nonzero(2 * np.asarray(bits) - 1 != used)[0]
+    lost, extra = waves.gated_pulses(time, data["v(clk)"], data["v(xdut.gclk)"], level)
+    return {"dac_disagreements": int(disagree.size), "disagreement_clocks": [int(k) for k in disagree],
+            "dac_margin_v": margin, "clocks_checked": int(used.size), "gclk_lost": lost, "gclk_extra": extra,
+            "valid_edges": waves.edges(time, data["v(valid)"], level)}
 
 
 def cpu_per_clock(stop_time, log=None):
@@ -93,23 +145,33 @@ def command_deck(bench):
     for line in lines[1:]:
         if line.lower().startswith(".include "):
             line = ".include @ROOT@/" + line.split(None, 1)[1]
-        body.append(line)
+        body.append(line.replace("$ROOT", "@ROOT@"))
     # The sequencer's kit cells are not in the sign-off netlist of a command bench, so the kit's
     # library follows it; its copies of cells already defined are ignored with a warning.
     return "\n".join([lines[0], ".include @HEADER@", ".include @NETLIST@", f".include {STDCELLS}"] + body) + "\n"
+
+
+def average(time, value, start, end):
+    """Mean of value from start to end, by the trapezoid rule on the record's own time points."""
+    if not time[0] <= start < end <= time[-1]:
+        raise waves.WaveError("averaging window outside the record")
+    inside = (time > start) & (time < end)
+    points = np.concatenate(([start], time[inside], [end]))
+    values = np.concatenate((np.interp([start], time, value), value[inside], np.interp([end], time, value)))
+    return float(np.trapezoid(values, points)) / (end - start)
 
 
 def supply_current(time, branch, clock, clocks):
     """Average current drawn from a voltage source over the last whole clocks, from its branch current.
 
     ngspice gives a source's branch current flowing into its + node, so a
-    supply that delivers current reads negative.
+    supply that delivers current reads negative; the result is turned to read
+    positive. The integral runs on the simulator's own time points, since a
+    grid of its own would land at one phase of every clock and miss or
+    overweight the spikes at the clock edges.
     """
     high = float(np.max(clock))
     rises = waves.crossings(time, clock, high / 2, "rise")
     if rises.size < clocks + 1:
         raise waves.WaveError(f"only {rises.size} clocks in the record, {clocks + 1} needed")
-    start, end = rises[-clocks - 1], rises[-1]
-    grid = np.linspace(start, end, 20001)
-    charge = np.trapezoid(np.interp(grid, time, branch), grid)
-    return -charge / (end - start)
+    return -average(time, branch, rises[-clocks - 1], rises[-1])

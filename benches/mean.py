@@ -2,21 +2,32 @@
 
 import sys
 
-from common import cpu_per_clock, decisions_after_valid, load, report
+import numpy as np
+
+from common import (A1, VREF, clocks_after_valid, cpu_per_clock, load, lost_state, read_clocks, report,
+                    report_all)
 from meas import bitmean
 
 SETTLE, WINDOW = 32, 256
-A1, VREF, VIN = 0.25, 1.0, 0.25
+VIN = 0.25
+COLUMNS = ["v(clk)", "v(dout)", "v(valid)", "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.gclk)"]
+
+
+def measure(data):
+    """Plain and corrected means of the window, and the lost state over every clock read."""
+    falls, _ = clocks_after_valid(data, SETTLE + WINDOW)
+    bits, v1 = read_clocks(data, falls)
+    window = bits[SETTLE:]
+    mean = bitmean.corrected_mean(window, v1[SETTLE], v1[SETTLE + WINDOW], A1, VREF)
+    figures = {"plain_mean": float((2 * window - 1).mean()), "corrected_mean": mean,
+               "error_pct": bitmean.error_pct(mean, VIN, VREF)}
+    figures.update(lost_state(data, bits, v1, np.full(bits.size, VIN)))
+    return figures
 
 
 def main(stop_time, log=None):
-    data = load("modulator.txt", ["v(clk)", "v(dout)", "v(valid)", "v(xdut.o1p)", "v(xdut.o1n)"])
-    bits, v1, _ = decisions_after_valid(data, SETTLE + WINDOW)
-    window = bits[SETTLE:]
-    mean = bitmean.corrected_mean(window, v1[SETTLE], v1[SETTLE + WINDOW], A1, VREF)
-    report("plain_mean", float((2 * window - 1).mean()))
-    report("corrected_mean", mean)
-    report("error_pct", bitmean.error_pct(mean, VIN, VREF))
+    figures = measure(load("modulator.txt", COLUMNS))
+    report_all(figures)
     report("cpu_s_per_clock", cpu_per_clock(stop_time, log), 3)
 
 

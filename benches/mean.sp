@@ -1,16 +1,22 @@
 * TABIS mean: whole modulator, quarter-scale DC input, corrected bitstream mean
-.option num_threads=1 method=gear klu
+* chgtol sits below the charge of a kit cell's internal node (about 1.8 fC), because with the
+* default 10 fC a step into the P2D edge could throw the phase-1 latch into its other state
+* ngspice drops trtol to 1 once an XSPICE device is present; the sequencer's bridges are digital
+* only, so xtrtol keeps the default truncation tolerance for the analog part
+.option num_threads=1 method=gear klu xtrtol=7 chgtol=1e-15
 .param vin_dc=0.25 vin_amp=0 fin=1k ibias=10u tpd=1u
+.include spice/tabis_seq_rtl.spice
 .include spice/tabis.spice
+.model tabis_seq_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/tabis_seq.vvp"]
 .include benches/modulator.inc
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save clk dout valid xdut.o1p xdut.o1n
-tran 1n 300u 0 2n
+save clk dout valid xdut.gclk xdut.o1p xdut.o1n
+tran 1n 300u 0 5n
 rusage trantime
-wrdata modulator.txt v(clk) v(dout) v(valid) v(xdut.o1p) v(xdut.o1n)
+wrdata modulator.txt v(clk) v(dout) v(valid) v(xdut.o1p) v(xdut.o1n) v(xdut.gclk)
 .endc
 .end

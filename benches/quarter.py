@@ -3,5 +3,11 @@
 from common import command_deck, run_ngspice
 import mean
 
-log = run_ngspice(command_deck("mean.sp"), "quarter")
-mean.main(300e-6, log)
+
+def main():
+    log = run_ngspice(command_deck("mean.sp"), "quarter")
+    mean.main(300e-6, log)
+
+
+if __name__ == "__main__":
+    main()

@@ -34,3 +34,20 @@ def decisions(dout, threshold):
     if np.any(margin < 0.25 * threshold):
         raise ValueError("DOUT sampled between logic levels")
     return bits
+
+
+def dac_decisions(v1, inputs, a1, vref):
+    """Decisions the DAC used, from the int1 steps v1[k+1] - v1[k] = a1 (u_k - y_k vref).
+
+    inputs holds u_k, one a step. Returns the decisions as +1 and -1, and the
+    smallest distance of any step from its threshold a1 u_k, which is a1 vref
+    for ideal steps.
+    """
+    v1 = np.asarray(v1, dtype=float)
+    inputs = np.asarray(inputs, dtype=float)
+    if v1.size < 2 or inputs.shape != (v1.size - 1,):
+        raise ValueError("need one input for each step between int1 states")
+    if a1 <= 0 or vref <= 0:
+        raise ValueError("a1 and vref must be positive")
+    distance = np.diff(v1) - a1 * inputs
+    return np.where(distance < 0, 1, -1), float(np.min(np.abs(distance)))

@@ -7,8 +7,11 @@ class WaveError(ValueError):
     pass
 
 
-def read_wrdata(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, names, optional=()):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Each of optional is read when the file holds it.
+    """
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -31,6 +34,9 @@ def read_wrdata(path, names):
         if name.lower() not in lower:
             raise WaveError(f"{path} has no column {name}")
         columns[name] = data[:, lower.index(name.lower())]
+    for name in optional:
+        if name.lower() in lower:
+            columns[name] = data[:, lower.index(name.lower())]
     time = columns.get(names[0])
     if time is not None and np.any(np.diff(time) < 0):
         raise WaveError(f"{path}: time runs backwards")
@@ -57,3 +63,28 @@ def sample(time, value, at):
     if at.size and (at.min() < time[0] or at.max() > time[-1]):
         raise WaveError("a sample time lies outside the record")
     return np.interp(at, time, value)
+
+
+def edges(time, value, level):
+    """Number of crossings of level, rising and falling."""
+    return crossings(time, value, level, "rise").size + crossings(time, value, level, "fall").size
+
+
+def gated_pulses(time, clock, gated, level):
+    """Pulses of a gated clock missing and in excess once the gate has opened.
+
+    Each clock period, taken from one falling edge of the clock to the next,
+    must hold one rise of the gated clock, from the period of its first rise
+    to the last whole period of the record. Rises outside whole periods count
+    only as excess.
+    """
+    falls = crossings(time, clock, level, "fall")
+    rises = crossings(time, gated, level, "rise")
+    if rises.size == 0:
+        raise WaveError("the gated clock never rises")
+    if falls.size < 2:
+        raise WaveError("fewer than two clock periods in the record")
+    period = np.searchsorted(falls, rises, side="right")
+    counts = np.bincount(period, minlength=falls.size + 1)
+    whole = counts[max(period[0], 1):falls.size]
+    return int(np.count_nonzero(whole == 0)), int(np.sum(np.maximum(counts - 1, 0)))

@@ -1,7 +1,7 @@
 * TABIS modulator top level
+* The deck includes one view of tabis_seq: its kit cells or its RTL.
 .include tabis_int1.spice
 .include tabis_int2.spice
-.include ../build/seq/tabis_seq.spice
 
 .subckt tabis VDD VSS INP INN VREFP VREFN VCM IBIAS CLK PD DOUT VALID
 xseq VDD VSS CLKB GCLK PD BIAS_EN RUN RSTQ VALIDQ tabis_seq

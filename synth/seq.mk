@@ -9,3 +9,10 @@ build/seq/tabis_seq.json: rtl/tabis_seq.sv synth/seq.tcl
 
 build/seq/tabis_seq.spice: build/seq/tabis_seq.json synth/json2spice.py
 	$(PYTHON) synth/json2spice.py $< $(SEQ_KIT) $@
+
+# RTL view for the long whole-circuit benches
+seq: build/seq/tabis_seq.vvp
+
+build/seq/tabis_seq.vvp: benches/tabis_seq_cosim.sv rtl/tabis_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^

@@ -1,0 +1,197 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import datavalid  # noqa: E402
+import mean  # noqa: E402
+import tone  # noqa: E402
+from meas import decimate, waves  # noqa: E402
+from records import PERIOD, RAMP, START, modulator  # noqa: E402
+
+VALID = 10
+MEAN_CLOCKS = VALID + mean.SETTLE + mean.WINDOW + 3
+TONE_CLOCKS = VALID + tone.SETTLE + tone.FILL + tone.PERIOD + 3
+
+
+def dc(level):
+    return lambda t: np.full_like(t, level)
+
+
+def sine(t):
+    return 0.5 * np.sin(2 * np.pi * 2e3 * t)
+
+
+def clean(figures, clocks):
+    assert figures["dac_disagreements"] == 0
+    assert figures["disagreement_clocks"] == []
+    assert figures["dac_margin_v"] == pytest.approx(0.25, abs=1e-6)
+    assert figures["clocks_checked"] == clocks
+    assert figures["gclk_lost"] == 0
+    assert figures["gclk_extra"] == 0
+    assert figures["valid_edges"] == 1
+
+
+# MEAN
+
+def test_mean_exact_on_ideal_loop():
+    data, decisions = modulator(MEAN_CLOCKS, VALID, dc(0.25))
+    figures = mean.measure(data)
+    window = decisions[VALID + mean.SETTLE:VALID + mean.SETTLE + mean.WINDOW]
+    assert figures["plain_mean"] == pytest.approx(window.mean(), abs=1e-12)
+    assert figures["corrected_mean"] == pytest.approx(0.25, abs=1e-8)
+    assert figures["error_pct"] == pytest.approx(0.0, abs=1e-6)
+    clean(figures, mean.SETTLE + mean.WINDOW)
+
+
+def test_mean_error_sign_and_window():
+    # The decisions differ at both ends of the window and of its neighbours, so a window one clock off
+    # either way moves the mean by 2/256.
+    u = 0.2378
+    data, decisions = modulator(MEAN_CLOCKS, VALID, dc(u))
+    first, last = VALID + mean.SETTLE, VALID + mean.SETTLE + mean.WINDOW
+    for shift in (-1, 0, 1):
+        assert decisions[first + shift] != decisions[last + shift]
+    figures = mean.measure(data)
+    assert figures["corrected_mean"] == pytest.approx(u, abs=1e-8)
+    assert figures["error_pct"] == pytest.approx(100 * (u - 0.25), abs=1e-6)
+    assert figures["dac_margin_v"] == pytest.approx(0.25 * (1 - (0.25 - u)), abs=1e-6)
+    assert figures["dac_disagreements"] == 0
+
+
+@pytest.mark.parametrize("clocks", [[37], [0, 200], [287]])
+def test_mean_disagreement_at_its_clock(clocks):
+    data, _ = modulator(MEAN_CLOCKS, VALID, dc(0.25), flip=[VALID + k for k in clocks])
+    figures = mean.measure(data)
+    assert figures["dac_disagreements"] == len(clocks)
+    assert figures["disagreement_clocks"] == clocks
+    assert figures["dac_margin_v"] == pytest.approx(0.25, abs=1e-6)
+
+
+def test_disagreement_after_the_window_is_not_counted():
+    data, _ = modulator(MEAN_CLOCKS, VALID, dc(0.25), flip=[VALID + mean.SETTLE + mean.WINDOW])
+    assert mean.measure(data)["dac_disagreements"] == 0
+
+
+@pytest.mark.parametrize("drop, extra, lost, more", [((VALID + 50,), (), 1, 0), ((), (VALID + 60,), 0, 1),
+                                                     ((VALID + 50,), (VALID + 60,), 1, 1), ((4, 5), (), 2, 0)])
+def test_gclk_pulses(drop, extra, lost, more):
+    data, _ = modulator(MEAN_CLOCKS, VALID, dc(0.25), drop_gclk=drop, extra_gclk=extra)
+    figures = mean.measure(data)
+    assert figures["gclk_lost"] == lost
+    assert figures["gclk_extra"] == more
+
+
+def test_gclk_start_is_no_loss():
+    for gate in (1, 3, 7):
+        data, _ = modulator(MEAN_CLOCKS, VALID, dc(0.25), gate_clock=gate)
+        assert mean.measure(data)["gclk_lost"] == 0
+
+
+def test_second_valid_edge():
+    data, _ = modulator(MEAN_CLOCKS, VALID, dc(0.25), valid_fall=MEAN_CLOCKS - 2)
+    figures = mean.measure(data)
+    assert figures["valid_edges"] == 2
+    assert figures["error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_valid_falling_inside_the_window():
+    data, _ = modulator(MEAN_CLOCKS, VALID, dc(0.25), valid_fall=VALID + 100)
+    figures = mean.measure(data)
+    assert figures["valid_edges"] == 2
+    assert figures["dac_disagreements"] > 0
+    assert figures["disagreement_clocks"][0] >= 100
+
+
+def test_valid_rising_twice_fails():
+    data, _ = modulator(MEAN_CLOCKS, VALID, dc(0.25), valid_fall=VALID + 100, valid_again=VALID + 108)
+    with pytest.raises(waves.WaveError):
+        mean.measure(data)
+
+
+def test_short_record_fails():
+    data, _ = modulator(MEAN_CLOCKS - 5, VALID, dc(0.25))
+    with pytest.raises(waves.WaveError):
+        mean.measure(data)
+
+
+def test_missing_gclk_fails():
+    data, _ = modulator(MEAN_CLOCKS, VALID, dc(0.25), gate_clock=MEAN_CLOCKS)
+    with pytest.raises(waves.WaveError):
+        mean.measure(data)
+    data, _ = modulator(MEAN_CLOCKS, VALID, dc(0.25))
+    del data["v(xdut.gclk)"]
+    with pytest.raises(KeyError):
+        mean.measure(data)
+
+
+# TONE
+
+def test_tone_on_ideal_loop():
+    data, decisions = modulator(TONE_CLOCKS, VALID, sine)
+    figures = tone.measure(data)
+    stream = decisions[VALID + tone.SETTLE:VALID + tone.SETTLE + tone.FILL + tone.PERIOD].astype(float)
+    output, ends = decimate.sinc3(stream, tone.RATIO)
+    keep = ends >= tone.FILL
+    amplitude, _, residual = decimate.sine_fit(output[keep], 1.0 / tone.PERIOD, ends[keep] - 46.5)
+    assert figures["amplitude_fs"] == pytest.approx(0.5, rel=0.03)
+    assert figures["amplitude_fs"] == pytest.approx(amplitude, rel=1e-9)
+    assert figures["sinad_db"] == pytest.approx(decimate.sinad_db(amplitude, residual), rel=1e-9)
+    assert figures["sinad_db"] > 55
+    assert abs(figures["offset_fs"]) < 1e-3
+    clean(figures, tone.SETTLE + tone.FILL + tone.PERIOD)
+
+
+def test_tone_disagreement_at_its_clock():
+    data, _ = modulator(TONE_CLOCKS, VALID, sine, flip=[VALID + 203])
+    figures = tone.measure(data)
+    assert figures["disagreement_clocks"] == [203]
+    assert figures["dac_margin_v"] == pytest.approx(0.25, abs=1e-6)
+
+
+def test_tone_input_phase():
+    # a cosine in place of the sine keeps every decision but brings steps close to their thresholds
+    data, _ = modulator(TONE_CLOCKS, VALID, lambda t: 0.5 * np.cos(2 * np.pi * 2e3 * t))
+    figures = tone.measure(data)
+    assert figures["dac_margin_v"] < 0.1
+
+
+# DATA VALID
+
+def datavalid_record(**options):
+    return modulator(21, VALID, dc(0.0), pd_time=1e-6, **options)[0]
+
+
+def test_datavalid_time_and_common_modes():
+    figures = datavalid.measure(datavalid_record(cm1=0.912, cm2=0.88))
+    valid = START + VALID * PERIOD + 3e-9 + 0.25e-9
+    assert figures["time_us"] == pytest.approx((valid - 1e-6 - RAMP / 2) * 1e6, abs=1e-6)
+    assert figures["cm_error_mv"] == pytest.approx(20.0, abs=1e-6)
+    assert figures["cm1_v"] == pytest.approx(0.912, abs=1e-9)
+    assert figures["cm2_v"] == pytest.approx(0.88, abs=1e-9)
+    assert figures["ota1_input_cm_v"] == pytest.approx(0.41, abs=1e-9)
+    assert figures["ota2_input_cm_v"] == pytest.approx(0.43, abs=1e-9)
+    clean(figures, 10)
+
+
+def test_datavalid_worst_common_mode_in_both_orders():
+    assert datavalid.measure(datavalid_record(cm1=0.88, cm2=0.912))["cm_error_mv"] == pytest.approx(20.0, abs=1e-6)
+    assert datavalid.measure(datavalid_record(cm1=0.915, cm2=0.9))["cm_error_mv"] == pytest.approx(15.0, abs=1e-6)
+    assert datavalid.measure(datavalid_record(cm1=0.9, cm2=0.915))["cm_error_mv"] == pytest.approx(15.0, abs=1e-6)
+
+
+def test_datavalid_lost_state():
+    figures = datavalid.measure(datavalid_record(flip=[VALID + 4], drop_gclk=[VALID + 6], valid_fall=20))
+    assert figures["disagreement_clocks"] == [4]
+    assert figures["gclk_lost"] == 1
+    assert figures["valid_edges"] == 2
+
+
+def test_datavalid_too_few_clocks_fail():
+    data = modulator(VALID + 6, VALID, dc(0.0), pd_time=1e-6)[0]
+    with pytest.raises(waves.WaveError):
+        datavalid.measure(data)
