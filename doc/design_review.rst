@@ -97,3 +97,109 @@ the test or run that covers it in this project.
      - The model's amplitude sweep must use a coherent tone near 500 Hz, so
        that the third, fifth and seventh harmonics fall in band and count.
      - Not built yet.  Stands in signoff/pending under the model's SNDR.
+
+Review of the first cut
+-----------------------
+
+The first cut (the whole modulator on the schematic) was read again, block by
+block, with short runs of single blocks at one corner.  Its cases are numbered
+on from the plan's.  Cases marked open stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 10
+     - OTA1's input-referred noise in band is about 22 uV rms of flicker and
+       18 to 22 uV of sampled thermal noise at ss_cold, against 10 uV
+       planned.  The folding sinks carry most of it.
+     - serious
+     - Open.  OTA1 is to be redesigned to 15 uV rms in band at every corner
+       before it is drawn.
+     - None yet.  A ``.noise`` bench at every corner is to come with the
+       redesign.
+   * - 11
+     - OTA1's offset reaches the input one for one, and the sinks' and
+       loads' mismatch is scaled up by their gm ratio to the pair.  Six
+       samples give -0.58 to +0.83 % FS, which does not show the 1 % row
+       with any confidence.
+     - serious
+     - Open.
+     - The mean row (6 samples).  The 30-seed run is not built yet.
+   * - 12
+     - No bench checked that DOUT is the decision the DAC used.  One
+       disagreement in a 256-clock window moves the corrected mean by
+       0.78 % FS.
+     - serious
+     - The quarter, mean, tone and datavalid benches infer the DAC's
+       decision at every clock from int1's step and count the clocks at
+       which DOUT differs, with the GCLK pulses lost or added and the VALID
+       edges.
+     - Project rows hold ``dac_disagreements``, ``gclk_lost`` and
+       ``gclk_extra`` at 0 and ``valid_edges`` at 1 at every corner and
+       sample each bench runs.  Unit tests with planted bench bugs.
+   * - 13
+     - The kit cells' internal nodes hold less charge than ngspice's
+       default charge tolerance, and the phase-1 latch, a flop and the clock
+       gate lost their state in long runs.
+     - serious
+     - A solver effect (doc/failures.rst).  Every whole-circuit deck sets
+       ``chgtol=1e-15``.
+     - The counts of case 12 in every whole-circuit run.
+   * - 14
+     - The supply-current average resampled the branch current on a grid
+       that divides the clock period (43 nA in place of 92 nA at ff_hot).
+     - moderate
+     - The average integrates on the simulator's own time points.
+     - Unit test with a narrow spike of known charge on a non-uniform time
+       base.  The pd bench also prints the currents drawn from VREFP,
+       VREFN, VCM and the inputs.
+   * - 15
+     - The bench post-processors were untested.  A flipped settle sign, a
+       data-valid time scaled by 1000 and v1 read 200 ns late all passed.
+     - moderate
+     - Each post-processor is a function of its record.
+     - Unit tests on synthetic records, and ten planted bench bugs applied
+       to a copy, each of which must fail its test.
+   * - 16
+     - Benches load blocks with estimates (10 fF for the comparator, 250 fF
+       for each clock phase) and drive RUN and RSTIN from ideal sources.
+       int1's phase-1 hold loop is not in the stability bench.
+     - moderate
+     - Open.
+     - None yet.
+   * - 17
+     - Bootstrap devices see up to 2.1 V for about 0.1 ns at their edges at
+       ff_hot, and the kit's 1.8 V models hold to 1.95 V.
+     - moderate
+     - Open.
+     - None yet.
+   * - 18
+     - The CMFB senses through 200 fF into about 1 pF of gate, so its gain
+       is 0.17 to 0.29 and the common-mode error at VALID is 27 mV at tt.
+     - moderate
+     - Open.
+     - Datavalid rows (50 mV).  The 25 mV aim is not yet held by a row.
+   * - 19
+     - The model bench's settling errors at tt peak below vntol, so its fit
+       is numerical noise.
+     - moderate
+     - Open.
+     - None yet.
+   * - 20
+     - The sequencer's 206 kit transistors cost about 40 % of every
+       whole-circuit run, and CI's 300 us runs reached their 30-minute limit
+       on a slower machine.
+     - serious
+     - The quarter, mean and tone benches run the sequencer's RTL in
+       d_cosim, its outputs through kit buffers and its clock pins modelled
+       by their Liberty capacitance.  pd, active and datavalid keep the
+       synthesised kit cells.  The maximum step went from 2 ns to 5 ns once
+       case 13 was closed.
+     - Every whole-circuit bench prints ``cpu_s_per_clock``.  The CI run's
+       time and CPU time are in the README.

@@ -91,14 +91,28 @@ Comparator, clock generator and sequencer
   every pulse.
 - With a 5 ns maximum step the phase-1 latch's output Y fell from 1 to 0
   about 9 ns after CLK fell, while its gate, data and reset were steady
-  (tone bench at tt, 199.9 us, and the quarter bench at ss_cold).  DOUT had
-  already been read, so DOUT and the DAC disagreed on two decisions, and
-  the tone SINAD read 28 dB and the ss_cold mean 1.56% FS.  The flip comes
-  with a large step in which the latch's small nodes change state inside
-  the charge tolerance.  The same run with a 2 ns maximum step keeps Y
-  there, so the whole-circuit benches use 2 ns.  The sign-off run at 2 ns
-  still shows one such flip in the 640 clocks of the tone bench (44.3 dB),
-  so the cause is not closed and the tone row is listed as open.
+  (tone bench at tt, 199.9 us, and the quarter bench at ss_cold).  A 2 ns
+  step did not cure it.  The tone runs at tt with the decision nodes saved
+  show the same event every time, 1 to 3 times in 640 clocks at either
+  step: in the one time step (about 0.2 ns) in which P2D starts to rise, Y
+  drops from 1.8 V to about 0.14 V while Q, P1 and CLEARB stay put, and the
+  DAC then uses the flipped decision that DOUT did not show (clock 80 of
+  the kit-cell run at 2 ns, 44.3 dB; clocks 319, 537 and 617 of the RTL
+  run at 2 ns, 28.1 dB; clocks 527 and 626 at 5 ns, 30.8 dB).  A static
+  latch cannot do that, so it is a solver effect.  The kit cell's internal
+  nodes hold about 1 fF (its netlist has no junction areas), so they carry
+  less charge than ngspice's default charge tolerance of 10 fC, the
+  truncation-error control never shortens a step for them, and the Newton
+  solve of a long step into the P2D edge lands the latch in its other
+  state.  With ``chgtol=1e-15`` the same tone run at a 5 ns step kept every
+  decision (0 disagreements, 60.9 dB, 2.04 CPU-s a clock with four runs on
+  the machine).  Every whole-circuit bench now uses ``chgtol=1e-15`` at a
+  5 ns maximum step, and counts the DOUT/DAC disagreements in every run.
+- The same cause explains the two earlier losses of state in kit cells:
+  a GCLK pulse dropped by the clock gate at a 10 ns step and a sequencer
+  flop that flipped with device bypass.  Their charge is as small, and
+  neither loss has been seen under ``chgtol=1e-15``.  The GCLK count and
+  the VALID edge count of every whole-circuit run check for them.
 - The phase delays first used res_xhigh_po, which loses its temperature
   coefficient in ngspice.  They use res_high_po, 6.6 times longer.
 - Without ``read_liberty -lib`` Yosys failed ``check -assert``.  It also made
@@ -112,6 +126,20 @@ Benches
   switch cells replaced kit devices held on (gmin and source stepping both
   failed).  ``.nodeset`` hints at the expected summing-node and output
   levels let it converge, with the same DC closure.
+- The sequencer's RTL in d_cosim first counted twice as many GCLK edges
+  as there were, so VALID rose after 4 clocks.  adc_bridge gives an unknown
+  level between in_low and in_high, and Icarus takes both 0 to x and x to 1
+  as rising edges.  in_low and in_high are now both VDD/2.
+- With any XSPICE device in the deck ngspice cuts trtol from 7 to 1, which
+  raised the time points of the mean deck from about 615 to 835 a clock.
+  The decks with d_cosim set ``xtrtol=7``, since the bridges are digital
+  only.
+- The supply-current average resampled the branch current on a uniform
+  grid whose step divided the clock period, so every clock was read at
+  the same phases and the edge spikes were missed or overweighted (43 nA
+  at ff_hot in the first sign-off run).  The average now integrates on the
+  simulator's own time points between two CLK rises, and the pd deck at
+  ff_hot reads 88 nA.
 - The command decks of the quarter and model benches missed the
   sequencer's kit cells, which the sign-off netlist of a command bench does
   not carry.  The decks include the kit's cell library after that netlist.

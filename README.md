@@ -50,34 +50,40 @@ Port and net conventions are in doc/cells.rst.
 ## Results
 
 All figures come from schematic simulation (there is no layout yet), in the
-sign-off run `signoff run signoff/tabis.toml` of a clean clone on
-2026-12-23 (commit "Whole-circuit benches at a 2 ns maximum step"), and are the worst over the corners each row covers. Corners are
-tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot
-(1.98 V, 85 C).
+sign-off run `signoff run signoff/tabis.toml` of 2026-12-23 on the sources
+of commit "Sequencer RTL in the long benches, charge tolerance below the kit
+cells' node charge, lost-state counts in every whole-circuit run", and are
+the worst over the corners each row covers. Corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
 
 | Figure | Limit | Result | Corner | Status |
 |---|---|---|---|---|
-| int1 settling error (settle) | at most 0.1 % | 0.064554 (0.045266 to 0.064554) % | ff_hot | met |
-| corrected mean, quarter-scale DC (quarter) | at least -1, at most 1 % FS | -0.0024717 (-0.0024717 to 0.00031758) % FS | ss_hot | met |
-| corrected mean under mismatch, mean ± 3 sigma of 6 samples (mean) | at least -1, at most 1 % FS | 0.82948 (-0.57686 to 0.82948) % FS | tt, 3sigma of 6 samples | met |
-| SINAD, -6 dBFS 2 kHz, sinc3 by 32 (tone) | at least 50 dB | 44.262 dB | tt | missed |
-| data-valid time after PD release (datavalid) | at most 16 us | 8.9669 (8.9661 to 8.9669) us | ss_cold | met |
-| output common mode error at VALID (datavalid) | at most 50 mV | 26.994 (14.164 to 26.994) mV | tt | met |
-| power-down current, CLK running (pd) | at most 1 uA | 0.045644 uA | ff_hot | met |
-| active supply current (active) | at most 400 uA | 88.855 uA | tt | met |
-| int1 phase margin (stability) | at least 60 deg | 80.949 (80.949 to 84.741) deg | ff_hot | met |
-| int2 phase margin (stability) | at least 60 deg | 81.823 (81.823 to 85.653) deg | ff_hot | met |
-| int1 CMFB phase margin (stability) | at least 45 deg | 80.292 (80.292 to 81.718) deg | ss_cold | met |
-| int2 CMFB phase margin (stability) | at least 45 deg | 81.838 (81.838 to 82.215) deg | ff_hot | met |
+| int1 settling error (settle) | at most 0.1 % | 0.0646 (0.0453 to 0.0646) % | ff_hot | met |
+| corrected mean, quarter-scale DC (quarter) | at least -1, at most 1 % FS | -0.0037 (-0.0037 to -0.0026) % FS | ss_hot | met |
+| corrected mean under mismatch, mean ± 3 sigma of 6 samples (mean) | at least -1, at most 1 % FS | -0.702 (-0.702 to 0.513) % FS | tt | met |
+| SINAD, -6 dBFS 2 kHz, sinc3 by 32 (tone) | at least 50 dB | 60.9 dB | tt | met |
+| data-valid time after PD release (datavalid) | at most 16 us | 8.967 (8.966 to 8.967) us | ss_cold | met |
+| output common mode error at VALID (datavalid) | at most 50 mV | 21.2 (15.0 to 21.2) mV | ff_hot | met |
+| power-down current, CLK running (pd) | at most 1 uA | 0.088 uA | ff_hot | met |
+| active supply current (active) | at most 400 uA | 89.1 uA | tt | met |
+| int1 phase margin (stability) | at least 60 deg | 80.9 (80.9 to 84.7) deg | ff_hot | met |
+| int2 phase margin (stability) | at least 60 deg | 81.8 (81.8 to 85.7) deg | ff_hot | met |
+| int1 CMFB phase margin (stability) | at least 45 deg | 80.3 (80.3 to 81.7) deg | ss_cold | met |
+| int2 CMFB phase margin (stability) | at least 45 deg | 81.8 (81.8 to 82.2) deg | ff_hot | met |
 | P2D fall to first DAC-select change (clkgen) | at least 0 ns | 1.215 (1.215 to 3.141) ns | ff_hot | met |
-| power-down current at tt (pd) | at most 1 uA | 0.0086337 uA | tt | met |
+| power-down current at tt (pd) | at most 1 uA | 0.060 uA | tt | met |
+| DOUT against the DAC's decision, lost or extra GCLK pulses (quarter, mean, tone, datavalid) | 0 | 0 in every run | all | met |
+| VALID edges (quarter, mean, tone, datavalid) | exactly 1 | 1 in every run | all | met |
 
-The tone row is missed at tt: at one of 640 clocks the decision read on
-DOUT differs from the one the DAC used, because the phase-1 latch output
-changes early in phase 2 with steady inputs. It stands in signoff/pending.
-Rows not listed are open there too: the peak SNDR and the model agreement
-(the real-number model is not built yet), and the sequencer's bench, reset
-test and flow.
+Rows not listed stand in signoff/pending: the peak SNDR and the model
+agreement (the real-number model is not built yet), and the sequencer's
+bench, reset test and flow. The tone bench kept every decision over its 640
+clocks, and its SINAD is that of an ideal second-order loop through the same
+decimation and fit (58 to 62 dB over the sine's phase).
+
+The pd bench integrates the supply current over the simulator's own time
+points. It also prints the currents drawn in power-down from the references,
+VCM and the inputs, all below 0.001 uA at ff_hot.
 
 The int1 settling error includes the static error against the ideal
 full-scale step (about 0.045%, from OTA1's 66 dB loop gain). In earlier
@@ -86,15 +92,34 @@ day), the dynamic part against the settled value stayed below 0.003%, and
 the model bench's fit of the end-of-phase error stayed below 0.1 uV, so
 settling and slewing add no distortion that the model has to carry.
 
+### Run time
+
+The same sign-off run took 35 minutes on this 8-core machine, with about
+184 CPU-minutes of transient analysis. With every core busy the whole
+circuit takes 2.5 to 2.9 CPU-s per clock in the quarter and mean benches,
+over the 2 CPU-s target, so a 2-core machine would need about 95 minutes.
+The 640-clock tone run took about 21 minutes there, started after the
+quarter and mean runs; it now starts first. About two thirds of the 500
+time points of a clock sit at the clock edges. The CPU figure stands in
+signoff/pending.
+
 ### Simulation set-up
 
-The whole-circuit benches use Gear integration, the KLU solver and a 2 ns
-maximum time step, without device bypass. Coarser steps, trapezoidal
-integration or bypass each gave a wrong sequencer count or a latch that
-changed state while its inputs were steady; doc/failures.rst has the cases.
-The whole circuit takes 2.4 to 2.9 (quarter, mean and tone benches, 2 ns step, 8 jobs in parallel) CPU-s per clock, which is over the
-2 CPU-s target, so the sign-off run takes about 45 minutes on this 8-core machine and
-would take about three times as long on two cores.
+The whole-circuit benches use Gear integration, the KLU solver, a 5 ns
+maximum time step and a charge tolerance of 1e-15 C, without device bypass.
+The kit cells' internal nodes hold about 1 fF, less charge than ngspice's
+default tolerance of 10 fC, and with that default a long step into the P2D
+edge could throw the phase-1 latch into its other state (1 to 3 times in a
+640-clock run, at a 2 ns or a 5 ns step). doc/failures.rst has the cases.
+
+The quarter, mean and tone benches run the sequencer as its RTL in ngspice's
+d_cosim (Icarus), with its outputs driven through kit buffers and its clock
+and reset pins modelled by their Liberty capacitance. The datavalid, pd and
+active benches, where start-up and power-down are judged, keep the
+synthesised kit cells. Every whole-circuit bench prints its CPU seconds per
+clock and checks that no state was lost: the decision the DAC used at each
+clock, inferred from int1's step, against DOUT, the GCLK pulses against CLK,
+and the VALID edges. Project rows hold these counts in every run.
 
 ## Known limitations
 
@@ -106,6 +131,11 @@ would take about three times as long on two cores.
   clock edges (ff_hot). In steady state no device sees more than VDD. The
   boosted nodes also reverse-bias their wells by up to 3.2 V, which has not
   been checked against the kit's junction limits.
+- The supply range reaches 1.98 V, while the kit's 1.8 V device models are
+  valid to 1.95 V. The ff_hot corner runs at 1.98 V on those models.
+- The mismatch row reads -0.70 to +0.51 % FS (mean ± 3 sigma of 6
+  samples). Six samples bound sigma loosely, so this does not yet show the
+  1 % row with margin.
 - The mismatch run covers what the kit's statistical models cover. Wiring
   asymmetry and layout-dependent charge injection are not in it, since
   nothing is drawn yet.
@@ -129,14 +159,15 @@ would take about three times as long on two cores.
 Two commands are used in a fresh clone:
 
 - `make` netlists every xschem cell, synthesises the sequencer to
-  sky130_fd_sc_hd cells, and runs the whole modulator at tt on a quarter-scale
+  sky130_fd_sc_hd cells, compiles its RTL for d_cosim, and runs the whole modulator at tt on a quarter-scale
   DC input. The mean bench prints the plain and corrected bitstream means.
 - `make test` runs the unit tests of the measurement code and then
   `signoff run` whole on each configuration in signoff/.
 
 The project needs these tools on PATH: `signoff` (the sign-off command),
-ngspice, xschem, Yosys, Icarus Verilog, GNU make and Python 3 with NumPy.
-pytest is installed by `.ci/run`. The SKY130 kit is read from `$PDK_ROOT`.
+ngspice with its d_cosim library for Icarus, xschem, Yosys, Icarus Verilog,
+GNU make, GNU patch and Python 3 with NumPy. pytest is installed by
+`.ci/run`. The SKY130 kit is read from `$PDK_ROOT`.
 
 `signoff` judges the benches against the rows of the specification. Only a
 run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -148,11 +179,11 @@ row and every part not built yet, with its reason.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics |
-| spice/ | integrator levels and the top level as plain SPICE |
+| spice/ | integrator levels, the top level and the sequencer's d_cosim view as plain SPICE |
 | rtl/, synth/ | the sequencer in SystemVerilog and its synthesis to kit cells |
 | benches/ | ngspice decks and their post-processing |
 | model/ | the int1 settling characterisation and fit |
 | meas/ | measurement code: bitstream mean, sinc3 and sine fit, settling error |
-| tests/ | unit tests, test inputs (cases/) and planted faults (faults/) |
+| tests/ | unit tests, test inputs and planted bench bugs (cases/), planted circuit faults (faults/) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | cells and ports, design review, design failures |
