@@ -121,8 +121,10 @@ on from the plan's.  Cases marked open stand in ``signoff/pending``.
      - serious
      - Open.  OTA1 is to be redesigned to 15 uV rms in band at every corner
        before it is drawn.
-     - None yet.  A ``.noise`` bench at every corner is to come with the
-       redesign.
+     - The noise bench prints OTA1's and OTA2's in-band noise at every
+       corner, flicker, white and sampled thermal apart, as estimates from
+       ``.noise`` (30 to 38 uV rms for OTA1 today).  The row at 15 uV comes
+       with the redesign.
    * - 11
      - OTA1's offset reaches the input one for one, and the sinks' and
        loads' mismatch is scaled up by their gm ratio to the pair.  Six

@@ -94,14 +94,34 @@ settling and slewing add no distortion that the model has to carry.
 
 ### Run time
 
-The same sign-off run took 35 minutes on this 8-core machine, with about
-184 CPU-minutes of transient analysis. With every core busy the whole
-circuit takes 2.5 to 2.9 CPU-s per clock in the quarter and mean benches,
-over the 2 CPU-s target, so a 2-core machine would need about 95 minutes.
-The 640-clock tone run took about 21 minutes there, started after the
-quarter and mean runs; it now starts first. About two thirds of the 500
-time points of a clock sit at the clock edges. The CPU figure stands in
-signoff/pending.
+The clean-clone CI run (`.ci/run`) of commit "README results, run time and
+limitations from the sign-off run; design review of the first cut; failure
+notes for the latch flip, d_cosim and the supply average" took 1,987 s (33
+minutes) on this 8-core machine and 149 CPU-minutes in all, and gave the
+figures above. With every core busy the whole circuit takes 2.5 to 2.9 CPU-s
+per clock in the quarter and mean benches (sign-off run above), over the
+2 CPU-s target, so a 2-core machine would need about 80 minutes. signoff
+starts the command benches first, so the 640-clock tone run (about 21
+minutes at about 2 CPU-s per clock) begins about 10 minutes into the run
+and sets its length. About two thirds of the 500 time points of a clock sit
+at the clock edges. The CPU figure stands in signoff/pending.
+
+### Noise estimates
+
+The noise bench runs `.noise` on OTA1 and OTA2 in their phase-2 networks
+and refers their noise to the modulator input. Its figures are estimates
+(ngspice devices are silent in transient), from `signoff sim` runs of the
+noise bench at each corner on the schematic, 2026-12-23.
+
+| Figure (uV rms, 16 Hz to 4 kHz) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| OTA1 flicker | 24.5 | 22.4 | 24.4 | 25.8 |
+| OTA1 sampled thermal | 24.7 | 20.4 | 25.3 | 28.3 |
+| OTA1 in-band total | 34.9 | 30.4 | 35.3 | 38.4 |
+| OTA2, at the modulator input | 2.6 | 2.2 | 2.6 | 2.8 |
+
+OTA1 is over the 15 uV it must reach before int1 is drawn, so its redesign
+stands in signoff/pending.
 
 ### Simulation set-up
 
