@@ -1,6 +1,8 @@
 * tabis_clkgen and tabis_comp: phase gaps, DAC select margin, strobe and decision times
 .param tper=976.5625n tdel=10n
 .param vstep=1m vwide=0.8
+.include build/seq/tabis_seq.spice
+.include spice/tabis_int2.spice
 
 * SUPPLY AND CLOCK
 vsup vdd_src 0 {vdd}
@@ -8,9 +10,13 @@ rsup vdd_src vdd 1
 vclk clk_src 0 pulse(0 {vdd} {tdel} 1n 1n {tper/2-1n} {tper})
 rclk clk_src clk 50
 
-* RELEASE AND RESET, TIMED AS THE SEQUENCER GIVES THEM AFTER A RISING CLOCK EDGE
-vrun run 0 pulse(0 {vdd} {tdel+tper+3n} 1n 1n 1 2)
-vrst rstin 0 pulse({vdd} 0 {tdel+3*tper+3n} 1n 1n 1 2)
+* SEQUENCER
+* The synthesised sequencer drives RUN and RSTIN and loads CLKB and GCLK with its flops, as in the
+* modulator. PD falls before the first clock edge, so RUN rises after the second and RSTIN falls
+* after the fourth gated clock.
+vpd pd_src 0 pulse({vdd} 0 2n 1n 1n 1 2)
+rpd pd_src pd 50
+xseq vdd 0 clkb gclk pd bias_en run rstin validq tabis_seq
 
 * COMPARATOR INPUTS
 * The difference changes sign in mid-phase 2 before every odd clock and holds for two clocks.
@@ -43,34 +49,34 @@ xhigh vdd 0 inp2 inn2 stb p1 rst yhigh ybhigh tabis_comp
 xwide vdd 0 inp3 inn3 stb p1 rst ywide ybwide tabis_comp
 
 * LOADS
-* switch gates of both integrators on each phase
-cp1 p1 0 250f
-cp1b p1b 0 250f
-cp1d p1d 0 250f
-cp1db p1db 0 250f
-cp2 p2 0 250f
-cp2b p2b 0 250f
-cp2d p2d 0 250f
-cp2db p2db 0 250f
-* one DAC switch in each integrator
-cdpp dpp_b 0 50f
-cdpn dpn 0 50f
-cdnp dnp_b 0 50f
-cdnn dnn 0 50f
-* reset switches, CMFB and comparators
-crst rst 0 150f
-crstb rstb 0 150f
-* synchroniser and sequencer clock pins, DOUT buffer
-cclkb clkb 0 5f
-cgclk gclk 0 10f
-cy y 0 5f
-cyb yb 0 5f
+* Both integrators, with their bias, load every phase, DAC select and reset line as in the
+* modulator. Their DAC follows the decisions of xcmp, and the input sits at VCM.
+vrefp vrefp_src 0 {vdd/2+0.5}
+rrefp vrefp_src vrefp 100
+vrefn vrefn_src 0 {vdd/2-0.5}
+rrefn vrefn_src vrefn 100
+vcm vcm_src 0 {vdd/2}
+rcm vcm_src vcm 100
+ibias 0 ibias 10u
+ribias ibias 0 10meg
+vinp inp_src 0 {vdd/2}
+rinp inp_src inp 1k
+vinn inn_src 0 {vdd/2}
+rinn inn_src inn 1k
+xbias vdd 0 ibias bias_en vbp vbpc vbnc vbn tabis_bias
+xint1 vdd 0 inp inn vrefp vrefn vcm o1p o1n vbp vbpc vbnc vbn
++ p1 p1b p1d p1db p2 p2b dpp_b dpn dnp_b dnn rst rstb tabis_int1
+xint2 vdd 0 o1p o1n vrefp vrefn vcm o2p o2n vbp vbpc vbnc vbn
++ p1 p1b p1d p1db p2 p2b p2d p2db dpp_b dpn dnp_b dnn rst rstb tabis_int2
+* DOUT gate on Y
+xdout y validq 0 0 vdd vdd dout sky130_fd_sc_hd__and2_2
+cdout dout 0 20f
 
 .option num_threads=1 method=gear
 .control
 set num_threads=1
 save v(vdd) v(p1) v(p1d) v(p2) v(p2d) v(stb) v(y) v(ylow) v(yhigh) v(ywide) v(dpp_b) v(dpn) v(dnp_b) v(dnn) v(xcmp.q) v(inp0) v(inn0)
-tran 1n 13.7u
+tran 1n 15.65u
 
 * LEVELS AND CLOCK TIMES
 meas tran vsupply find v(vdd) at=100n
@@ -79,8 +85,9 @@ let vdiff = v(inp0) - v(inn0)
 let select = abs(v(dnn) - v(dpn) + v(dnp_b) - v(dpp_b))
 let tper = 976.5625e-9
 let tdel = 10e-9
-let first = 4
-let last = 13
+* first decision on the clock after the sequencer releases reset
+let first = 6
+let last = 15
 
 let gapmin = 1
 let gapmax = -1
@@ -125,18 +132,6 @@ while k lt last
     let stbmax = dstb
   end
 
-* DAC SELECT
-* Between decisions the select word swings by 2 VDD, so any one select moving while P2D is high
-* takes it below 1.5 VDD before P2D falls.
-  let tprev = tclk - 0.7*tper
-  meas tran p2drise when v(p2d)=$&vhalf rise=1 td=$&tprev
-  let swing = 3*vhalf
-  meas tran selmove when select=$&swing fall=1 td=$&p2drise
-  let margin = selmove - p2dfall
-  if margin lt selmin
-    let selmin = margin
-  end
-
 * DECISIONS AT THE END OF PHASE 1 AGAINST THE SIGN HELD AT THE STROBE
   let tend = tclk + 0.45*tper
   meas tran vin find vdiff at=$&tclk
@@ -162,6 +157,19 @@ while k lt last
     let res = qmove - stbrise
     if res gt resmax
       let resmax = res
+    end
+
+* DAC SELECT
+* The select word is 2 VDD while a side is selected and 0 once P2D has turned every select off.
+* The new decision must reach the select gates only after that, or the bottom plates would swap
+* while the top plates float.
+    let tprev = tclk - 0.7*tper
+    meas tran p2drise when v(p2d)=$&vhalf rise=1 td=$&tprev
+    let offlevel = 0.2*vhalf
+    meas tran seloff when select=$&offlevel fall=1 td=$&p2drise
+    let margin = ymove - seloff
+    if margin lt selmin
+      let selmin = margin
     end
   end
   let k = k + 1

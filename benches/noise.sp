@@ -1,6 +1,11 @@
 * TABIS noise: OTA1 and OTA2 in their phase-2 networks, small-signal noise estimates
 * KLU breaks .noise in this ngspice, so the deck keeps the Sparse solver.
 .option num_threads=1 sparse
+* int1's blocks alone, simulated from their schematics (estimated wire loads included)
+.include build/spice/tabis_ota1.spice
+.include build/spice/tabis_cmfb1.spice
+.include build/spice/tabis_cap1.spice
+.include build/spice/tabis_sw1.spice
 
 * SUPPLIES AND REFERENCES
 vdd vdd_s 0 {vdd}

@@ -1,6 +1,5 @@
 * TABIS settle: int1 full-scale steps with the opposite feedback, int2 as load
 .option num_threads=1 method=gear klu reltol=1e-4 vntol=1e-7
-.include spice/tabis_int1.spice
 .include spice/tabis_int2.spice
 
 * SUPPLIES AND REFERENCES
@@ -67,9 +66,19 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk p1d o1p o1n inp inn vrefp vrefn xint1.b1p xint1.b1n
+* bootstrap terminals, every accepted time point (int1's are nets of its flat extraction)
+save vdd_s vdd p1db xint2.b2p xint2.b2n
++ xint1.xsw_boostp xint1.xsw_ctopp xint1.xsw_cbotp xint1.xsw_pgatep xint1.xsw_gfootp xint1.xsw_pullp
++ xint1.xsw_boostn xint1.xsw_ctopn xint1.xsw_cbotn xint1.xsw_pgaten xint1.xsw_gfootn xint1.xsw_pulln
++ xint2.xsw.boostp xint2.xsw.ctopp xint2.xsw.cbotp xint2.xsw.pgatep xint2.xsw.gfootp xint2.xsw.pullp
++ xint2.xsw.boostn xint2.xsw.ctopn xint2.xsw.cbotn xint2.xsw.pgaten xint2.xsw.gfootn xint2.xsw.pulln
 tran 1n 24.01u 0 5n
 rusage trantime
 wrdata settle.txt v(clk) v(p1d) v(o1p) v(o1n) v(inp) v(inn) v(vrefp) v(vrefn)
-+ v(xint1.b1p) v(xint1.b1n)
++ v(xint1.b1p) v(xint1.b1n) v(vdd_s) v(vdd) v(p1db) v(xint2.b2p) v(xint2.b2n)
++ v(xint1.xsw_boostp) v(xint1.xsw_ctopp) v(xint1.xsw_cbotp) v(xint1.xsw_pgatep) v(xint1.xsw_gfootp) v(xint1.xsw_pullp)
++ v(xint1.xsw_boostn) v(xint1.xsw_ctopn) v(xint1.xsw_cbotn) v(xint1.xsw_pgaten) v(xint1.xsw_gfootn) v(xint1.xsw_pulln)
++ v(xint2.xsw.boostp) v(xint2.xsw.ctopp) v(xint2.xsw.cbotp) v(xint2.xsw.pgatep) v(xint2.xsw.gfootp) v(xint2.xsw.pullp)
++ v(xint2.xsw.boostn) v(xint2.xsw.ctopn) v(xint2.xsw.cbotn) v(xint2.xsw.pgaten) v(xint2.xsw.gfootn) v(xint2.xsw.pulln)
 .endc
 .end

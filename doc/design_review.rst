@@ -33,9 +33,10 @@ the test or run that covers it in this project.
      - serious
      - The comparator is strobed after P2D falls, and the decision reaches the
        DAC through a latch transparent only in phase 1.
-     - The clkgen bench prints ``select_margin_ns``, the time from P2D falling
-       to any DAC-select change, held positive by the ``dac_select_margin`` row
-       at every corner.  Quarter row at ff_hot.
+     - The clkgen bench prints ``select_margin_ns``, the time from P2D
+       turning every DAC select off to the first move of the new decision,
+       held positive by the ``dac_select_margin`` row at every corner (9.2 to
+       34.7 ns).  Quarter row at ff_hot.
    * - 3
      - In phase 2 the summing nodes and the CMFB node see only capacitors, so
        a plain operating point leaves the outputs at a rail and a phase margin
@@ -119,20 +120,26 @@ on from the plan's.  Cases marked open stand in ``signoff/pending``.
        18 to 22 uV of sampled thermal noise at ss_cold, against 10 uV
        planned.  The folding sinks carry most of it.
      - serious
-     - Open.  OTA1 is to be redesigned to 15 uV rms in band at every corner
-       before it is drawn.
+     - OTA1 redesigned: the pair in weak inversion (120/1), long fixed-bias
+       sinks (L=12) with a small CMFB-controlled part, and a 1.8 pF output
+       load that sets the phase-2 bandwidth near 7 MHz.  10.6 to 13.2 uV rms
+       in band, 61 uA.
      - The noise bench prints OTA1's and OTA2's in-band noise at every
        corner, flicker, white and sampled thermal apart, as estimates from
-       ``.noise`` (30 to 38 uV rms for OTA1 today).  The row at 15 uV comes
-       with the redesign.
+       ``.noise``; the ``ota1_inband_noise`` row holds OTA1 at 15 uV.
    * - 11
      - OTA1's offset reaches the input one for one, and the sinks' and
        loads' mismatch is scaled up by their gm ratio to the pair.  Six
        samples give -0.58 to +0.83 % FS, which does not show the 1 % row
        with any confidence.
      - serious
-     - Open.
-     - The mean row (6 samples).  The 30-seed run is not built yet.
+     - The OTA1 redesign lowers the sinks' and loads' gm ratios to the pair
+       to 1.2 and 1.1 and enlarges every matched device.  Six samples give
+       -0.28 to +0.19 % FS (mean -+ 3 sigma, tt, schematic).
+     - The mean row (6 samples).  ``make mismatch`` runs 30 fixed seeds at
+       tt and ss_cold outside CI.  At tt (int1 from its schematic) 27 of
+       30 samples lie within -0.23 and +0.25 % FS and 3 lost a decision, so
+       the case stays open; ss_cold has not been run.
    * - 12
      - No bench checked that DOUT is the decision the DAC used.  One
        disagreement in a 256-clock window moves the corrected mean by
@@ -173,20 +180,34 @@ on from the plan's.  Cases marked open stand in ``signoff/pending``.
        for each clock phase) and drive RUN and RSTIN from ideal sources.
        int1's phase-1 hold loop is not in the stability bench.
      - moderate
-     - Open.
-     - None yet.
+     - The stability bench loads int2 with the comparator in its phase-2
+       state and adds int1's phase-1 hold loop (Cf1 around OTA1 driving Cs2
+       through int2's sampling switches).  The clkgen bench loads every phase
+       with the real int1, int2 and bias, and the synthesised sequencer
+       drives RUN and RSTIN.  int2's own hold loop is not added.
+     - ``int1_hold_phase_margin`` row (83 to 85 deg) at every corner; the
+       clkgen rows with the real loads.
    * - 17
      - Bootstrap devices see up to 2.1 V for about 0.1 ns at their edges at
        ff_hot, and the kit's 1.8 V models hold to 1.95 V.
      - moderate
-     - Open.
-     - None yet.
+     - The discharge cascode's gate moved to the boost capacitor's top,
+       with a cascode gated by VDD above the precharge devices.  The worst
+       device fell from 2.08 V to 2.01 V, still 1.6 to 3.5 % over VDD at
+       the P1D rise, so the case stays open.
+     - The settle bench prints the worst Vgs, Vgd and Vds of every
+       bootstrap device and their ratio to VDD at every corner.
    * - 18
      - The CMFB senses through 200 fF into about 1 pF of gate, so its gain
        is 0.17 to 0.29 and the common-mode error at VALID is 27 mV at tt.
      - moderate
-     - Open.
-     - Datavalid rows (50 mV).  The 25 mV aim is not yet held by a row.
+     - OTA1's CMFB now drives a small device at the bias density beside
+       long fixed-bias sinks (gate area 176 to 48 um²), both OTAs have
+       grounded output loads, and the drawn int1 shields the CMFB's switched
+       nodes and CMC from the clocks.
+     - ``datavalid_cm_margin`` (25 mV, every corner) and
+       ``datavalid_cm_mismatch`` (25 mV in each of 6 mismatch samples at tt)
+       rows, with int1 extracted.
    * - 19
      - The model bench's settling errors at tt peak below vntol, so its fit
        is numerical noise.

@@ -28,6 +28,27 @@ Amplifiers and bias
   margins unprinted and raises an error instead.
 - The bench's tail replica kept an old size after the tail was resized.  It
   is derived from the OTA's sizes again.
+- OTA1's in-band noise was 30 to 38 uV rms (noise bench, estimate from
+  ``.noise``), mostly flicker and thermal noise of the folding sinks, whose gm
+  was 3.6 times the pair's.  The pair now runs in weak inversion (gm/Id near
+  16), the sinks are long (L=12) fixed-bias devices from a local diode, a
+  small device at the bias cell's density takes the CMFB control, and a
+  1.8 pF output load sets the phase-2 bandwidth near 7 MHz.  OTA1 reads 10.6
+  to 13.2 uV rms at every corner and draws 61 uA.
+- In a first version of that redesign the CMFB-controlled devices were made
+  long (L=8) to cut their flicker.  That put more gate on the CMFB node while
+  cutting their gm 4.5 times, so the int1 common-mode loop fell from 12.8 to
+  1.6 MHz and OTA1's output common mode sat 21 to 31 mV high at VALID (tt).
+  Small devices at the bias density next to the long fixed sinks fixed it.
+- A differential output load alone gave the noise bandwidth but no
+  common-mode capacitance, and the clock edge at which VALID is sampled
+  kicked OTA1's output common mode by -20 mV.  Half of the load now goes to
+  ground, which brings the kick to -3 mV at tt.
+- OTA2 had no grounded output load, so the same clock edge moved its
+  output common mode by 10 to 25 mV under the six mismatch samples at tt,
+  against the 25 mV aim.  A 0.3 pF grounded capacitor on each output brings
+  it within 3 to 8 mV of VDD/2 (datavalid bench, 6 samples, tt).
+
 - A 1e12 H DC closure threw the summing node to 4.7 V in a transient check.
   Transient checks use a 1 Gohm closure; the AC bench keeps the inductor.
 - OTA2's input pair was first drawn at half width (42.5 um² a device).  It is
@@ -57,6 +78,17 @@ Switches
   one-pole gm fixture with a gain of 1e6.
 - Sampling error read at the end of P1D included the top-plate opening.  It
   is read when P1 opens, which is the sampling instant.
+- Up to 2.08 V appeared across a bootstrap device against a 1.62 to 1.98 V
+  supply, 2.01 V of it across the discharge cascode at 1.62 V.  Its gate sat
+  at VDD, so it began to pull the boosted gate down only once the node below
+  it had fallen to VDD minus Vt, with the gate still near VIN + 0.9 VDD.  Its
+  gate is now driven from the boost capacitor's top, a cascode gated by VDD
+  shields the precharge devices, the precharge devices are short, so the
+  gate is precharged from VDD and not from the boost capacitor, and the
+  top-plate clamp is wider.  The worst device reads 1.016 to 1.035 times VDD
+  at the P1D rise, from the charge that the clock edge couples onto the boost
+  capacitor, and the P1D drivers themselves overshoot the rails by 18 to
+  32 mV at ss_cold.
 
 Comparator, clock generator and sequencer
 -----------------------------------------
@@ -134,12 +166,63 @@ Benches
   raised the time points of the mean deck from about 615 to 835 a clock.
   The decks with d_cosim set ``xtrtol=7``, since the bridges are digital
   only.
+- A relative tolerance of 2e-3 with a 10 ns maximum step cut the Newton
+  iterations of a 24-clock mean run at tt by 1.6 times (37,400 against
+  59,600), but the 288-clock mean run at tt then lost a decision: DOUT
+  disagreed with the DAC's decision at clock 56 and the corrected mean was
+  0.78 % FS off, where the same netlists at the default 1e-3 and a 5 ns
+  step kept every decision (-0.0027 % FS).  The decks keep the default.
 - The supply-current average resampled the branch current on a uniform
   grid whose step divided the clock period, so every clock was read at
   the same phases and the edge spikes were missed or overweighted (43 nA
   at ff_hot in the first sign-off run).  The average now integrates on the
   simulator's own time points between two CLK rises, and the pd deck at
   ff_hot reads 88 nA.
+- With the real integrators in place of 250 fF on each phase, the first
+  DAC-select figure (P2D falling to any select change) read -0.07 ns at tt,
+  because P2D turns the selects off through one gate and the turn-off
+  starts before P2D crosses half supply.  That turn-off is the intended
+  gating, so the figure measured a gate delay and not the hazard, which is
+  a new decision reaching a select that is still on.  The figure now runs
+  from every select being off to the first move of the decision, 9.2 to
+  34.7 ns over the corners.
 - The command decks of the quarter and model benches missed the
   sequencer's kit cells, which the sign-off netlist of a command bench does
   not carry.  The decks include the kit's cell library after that netlist.
+
+Layout
+------
+
+- The first capacitor array failed ``capm.2b_a``, ``capm.11`` and ``m3.3d``:
+  it dropped each top plate to metal3 0.35 um from its bottom plate, but
+  other metal3 must keep 1.2 um from a bottom plate and 1.34 um from the
+  capacitor layer.  Both plates now leave on metal4 and reach metal3 1.5 um
+  below the plate, and the units are 2 um apart.
+- LVS first read W=42 for W=44 nf=6, because Tcl divided 44 by 6 as
+  integers.  Widths are divided as doubles.
+- A script procedure named ``snap`` replaced Magic's own command, which the
+  device generators call.  It is named ``on_grid``.
+- After OTA1 stopped using VBNC, that port had no shape and LVS failed on a
+  missing label.  Every port now gets a pin of at least 0.24 um².
+- A failed script run left the old GDS in place, so the checks judged a
+  stale layout.  The make rule deletes the GDS before Magic runs.
+- The first extracted int1 settled to 0.63 to 0.93 % against 0.04 % on the
+  schematic.  Every trunk ran on the left and channel tracks were ordered by
+  first pin, so the summing nodes and the Cs1 top plates ran beside clocks
+  and beside their own outputs.  P2 coupled 4.6 fF into X1P and 0.4 fF into
+  X1N, which put 3.5 mV on v1 at every phase-1 edge, P1 coupled 3.7 fF into
+  T1P and 0.5 fF into T1N, and 36 fF of X1-O1 wiring against 8 fF of T1-B1
+  wiring lowered Cs1/Cf1 by about 0.2 %.  The right half of every row is
+  now drawn mirrored, P trunks run on the left and N trunks on the right,
+  and every X1 and T1 track runs between VSS tracks.  Clock couplings onto
+  X1 and T1 match within 0.05 fF, and the extracted int1 settles to 0.040 %
+  at tt.
+- The mirrored layout put CMC beside RST and VBN and left the CMFB's
+  switched nodes beside P1 and P2B (4.5 to 4.7 fF each).  Its refresh
+  capacitors are about 50 fF, so that charge moved OTA1's output common
+  mode about 90 mV above VDD/2 after reset (datavalid bench, tt, 68 mV at
+  VALID).  The CMFB's nodes and CMC are now routed like X1 and T1, between
+  VSS tracks and VSS trunk columns, clock tracks run next to the device
+  rows, and the CMFB devices put their island pin farthest from the gate.
+  Every clock coupling onto those nodes is 0.75 fF or less and the error
+  at VALID is 1.7 mV at tt.

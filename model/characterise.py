@@ -73,7 +73,6 @@ def deck(clocks, reset_clocks=2):
     text = f"""* TABIS model: int1 settling characterisation
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/spice/tabis_int1.spice
 .include @ROOT@/spice/tabis_int2.spice
 .option num_threads=1 method=gear klu reltol=1e-4 vntol=1e-7
 vdd vdd_s 0 {{vdd}}

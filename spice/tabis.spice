@@ -1,6 +1,6 @@
 * TABIS modulator top level
 * The deck includes one view of tabis_seq: its kit cells or its RTL.
-.include tabis_int1.spice
+* tabis_int1 is a listed cell, so signoff supplies it, extracted from its layout.
 .include tabis_int2.spice
 
 .subckt tabis VDD VSS INP INN VREFP VREFN VCM IBIAS CLK PD DOUT VALID

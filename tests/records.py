@@ -116,13 +116,17 @@ def write(path, data):
             handle.write(" ".join(f"{value:.15e}" for value in row) + "\n")
 
 
-def settle(tau=None, gain_errors=(4e-4, 6e-4), sampling_errors=(1e-4, -2e-4, 3e-4, -4e-4), clocks=10, start=-0.1):
+def settle(tau=None, gain_errors=(4e-4, 6e-4), sampling_errors=(1e-4, -2e-4, 3e-4, -4e-4), clocks=10, start=-0.1,
+           spikes=()):
     """The settle bench: int1 steps of +0.5 V and -0.5 V in clocks 7 and 8 with known static and dynamic errors.
 
     CLK, input and decision timing follow the deck's stimulus. Each step
     starts 2 ns after its CLK fall, settles with a time constant tau to the
     ideal step shortened by its gain error, and holds through phase 1. The
     bottom plates sample the input with a known error in clocks 3 to 6.
+    The bootstrap nodes of both switch cells follow P1D (bootstrap()), and
+    each of spikes (column, time, volts) sets one column at one time point
+    of its own.
     """
     half = PERIOD / 2
     tau = tau or half / np.log(1e4)
@@ -156,10 +160,50 @@ def settle(tau=None, gain_errors=(4e-4, 6e-4), sampling_errors=(1e-4, -2e-4, 3e-
     for k, error in zip(range(3, 7), sampling_errors):
         plate[(time >= rise[k]) & (time < fall[k] + 10e-9)] += error
     flat = np.ones_like(time)
-    return {"time": time, "v(clk)": np.interp(time, clk_t, clk_v), "v(p1d)": np.interp(time, p1d_t, p1d_v),
+    data = {"time": time, "v(clk)": np.interp(time, clk_t, clk_v), "v(p1d)": np.interp(time, p1d_t, p1d_v),
             "v(o1p)": 0.9 + v1 / 2, "v(o1n)": 0.9 - v1 / 2, "v(inp)": 0.9 + applied / 2, "v(inn)": 0.9 - applied / 2,
-            "v(vrefp)": 1.4 * flat, "v(vrefn)": 0.4 * flat, "v(xint1.b1p)": 0.4 + plate / 2,
-            "v(xint1.b1n)": 0.4 - plate / 2}
+            "v(vrefp)": 1.4 * flat, "v(vrefn)": 0.4 * flat, "v(xint1.b1p)": 0.9 + plate / 2,
+            "v(xint1.b1n)": 0.9 - plate / 2}
+    data.update(bootstrap(data))
+    for column, at, value in spikes:
+        data = with_point(data, at)
+        data[column][np.searchsorted(data["time"], at)] = value
+    return data
+
+
+def bootstrap(data, boost=0.9, threshold=0.7):
+    """Bootstrap nodes of both switch cells that never put more than VDD across a device.
+
+    In phase 1 (P1D high) BOOST and CTOP sit at the input plus boost * VDD,
+    CBOT and PGATE at the input, GFOOT a threshold below BOOST and PULL at
+    VDD; in phase 2 CTOP, PGATE and P1DB are at VDD and the rest at 0.
+    int2's bottom plates follow v1.
+    """
+    level = data["v(p1d)"] / VDD
+    flat = np.ones_like(level)
+    nodes = {"v(vdd_s)": VDD * flat, "v(vdd)": VDD * flat, "v(p1db)": VDD - data["v(p1d)"],
+             "v(xint2.b2p)": data["v(o1p)"].copy(), "v(xint2.b2n)": data["v(o1n)"].copy()}
+    for prefix, halves in (("xint1.xsw_", {"p": "v(inp)", "n": "v(inn)"}),
+                           ("xint2.xsw.", {"p": "v(o1p)", "n": "v(o1n)"})):
+        for half, source in halves.items():
+            vin = data[source]
+            nodes[f"v({prefix}boost{half})"] = level * (vin + boost * VDD)
+            nodes[f"v({prefix}ctop{half})"] = VDD + level * (vin - (1 - boost) * VDD)
+            nodes[f"v({prefix}cbot{half})"] = level * vin
+            nodes[f"v({prefix}pgate{half})"] = VDD - level * (VDD - vin)
+            nodes[f"v({prefix}gfoot{half})"] = level * (vin + boost * VDD - threshold)
+            nodes[f"v({prefix}pull{half})"] = level * VDD
+    return nodes
+
+
+def with_point(data, at):
+    """The record with a time point of its own at at, every column interpolated there."""
+    time = data["time"]
+    if np.any(time == at):
+        return data
+    index = np.searchsorted(time, at)
+    return {name: np.insert(value, index, at if name == "time" else np.interp(at, time, value))
+            for name, value in data.items()}
 
 
 def supply(clocks=12, spike=1e-3, base=0.2e-9, drawn=40e-9, drift=1e-9, sources=None):

@@ -20,6 +20,7 @@ CAUGHT_BY = {
     "gclk_net_count": "test_modulator_benches.py::test_gclk_pulses",
     "reference_sign": "test_settle_supply_benches.py::test_supply_figures_with_references",
     "supply_uniform_grid": "test_settle_supply_benches.py::test_supply_current_on_own_time_points",
+    "bootstrap_stress_signed": "test_bootstrap_stress.py::test_bootstrap_negative_difference_kept",
 }
 
 

@@ -41,7 +41,8 @@ BENCHES = {
                {"step_rise_v", "step_fall_v", "error_pct"}
                | {f"{kind}_{phase}_{edge}_pct" for kind in ("error", "dynamic") for phase in ("p1", "p2")
                   for edge in ("rise", "fall")}
-               | {f"sampling_{label}_pct" for label in ("mid_y1", "mid_y0", "quarter_y1", "quarter_y0")}),
+               | {f"sampling_{label}_pct" for label in ("mid_y1", "mid_y0", "quarter_y1", "quarter_y0")}
+               | {f"boot_{kind}_max_v" for kind in ("vgs", "vgd", "vds")} | {"boot_stress_ratio"}),
 }
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 

@@ -160,3 +160,10 @@ C {capa.sym} 1200 -380 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="ceramic
 C {lab_pin.sym} 1200 -410 0 0 {name=l57 lab=TAIL}
 C {lab_pin.sym} 1200 -350 0 0 {name=l58 lab=VSS}
 T {est. wire} 1215 -345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -700 0 0 {name=CLP model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -730 0 0 {name=l90 lab=OUTP}
+C {lab_pin.sym} 1800 -670 0 0 {name=l91 lab=VSS}
+T {grounded load, holds the output common mode through the clock edges} 1830 -710 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -700 0 0 {name=CLN model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 -730 0 0 {name=l92 lab=OUTN}
+C {lab_pin.sym} 2100 -670 0 0 {name=l93 lab=VSS}

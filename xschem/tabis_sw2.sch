@@ -41,13 +41,14 @@ C {iopin.sym} -800 -300 0 0 {name=p31 lab=RSTB}
 T {P1B and P2B have no load here:
 every P1 and P2 switch is an nfet at VREFN} -800 -280 0 0 0.2 0.2 {}
 T {BOOTSTRAPPED INPUT SWITCH, P HALF} -40 -730 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MCP L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MCP L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=l1 lab=CTOPP}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=BOOSTP}
 C {lab_pin.sym} 20 -570 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=CTOPP}
 T {charges CB to VDD out of phase
-n-well on CTOP, off once BOOST > VDD} -60 -555 0 0 0.15 0.15 {}
+n-well on CTOP, off once BOOST > VDD;
+W=2 holds CTOP at VDD as P1D rises} -60 -555 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=MPP L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -630 0 1 {name=l5 lab=BOOSTP}
 C {lab_pin.sym} 380 -600 0 0 {name=l6 lab=PGATEP}
@@ -75,13 +76,14 @@ C {lab_pin.sym} 420 -310 0 1 {name=l17 lab=CBOTP}
 C {lab_pin.sym} 420 -340 0 1 {name=l18 lab=VSS}
 T {CBOT follows BOOST to VSS out of phase
 off in phase as PGATE = CBOT} 340 -295 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -340 0 0 {name=MKP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -340 0 0 {name=MKP L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -370 0 1 {name=l19 lab=PGATEP}
 C {lab_pin.sym} 780 -340 0 0 {name=l20 lab=P1D}
 C {lab_pin.sym} 820 -310 0 1 {name=l21 lab=CBOTP}
 C {lab_pin.sym} 820 -340 0 1 {name=l22 lab=VSS}
 T {turns MP on; lvt so PGATE follows
-CBOT up to 1.49 V and MP Vsg stays VDD} 740 -295 0 0 0.15 0.15 {}
+CBOT up to 1.49 V and MP Vsg stays VDD;
+L=0.5 slows the charge PGATE dumps on CBOT} 740 -295 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -340 0 0 {name=MTP L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -370 0 1 {name=l23 lab=V1P}
 C {lab_pin.sym} 1180 -340 0 0 {name=l24 lab=BOOSTP}
@@ -90,33 +92,42 @@ C {lab_pin.sym} 1220 -340 0 1 {name=l26 lab=VSS}
 T {input onto CBOT in phase} 1140 -295 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -80 0 0 {name=MGP L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -110 0 1 {name=l27 lab=BOOSTP}
-C {lab_pin.sym} 380 -80 0 0 {name=l28 lab=VDD}
+C {lab_pin.sym} 380 -80 0 0 {name=l28 lab=CTOPP}
 C {lab_pin.sym} 420 -50 0 1 {name=l29 lab=GFOOTP}
 C {lab_pin.sym} 420 -80 0 1 {name=l30 lab=VSS}
-T {cascode: BOOST reaches VIN + VDD,
-so MF sees at most VDD} 340 -35 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -80 0 0 {name=MHP L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {discharges BOOST; gate on CTOP, so it
+turns on with BOOST still at VIN + VDD
+and sees about Vgs rather than VIN + Vtn} 340 -35 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -80 0 0 {name=MHP L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -110 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} -20 -80 0 0 {name=l32 lab=P1DB}
-C {lab_pin.sym} 20 -50 0 1 {name=l33 lab=GFOOTP}
+C {lab_pin.sym} 20 -50 0 1 {name=l33 lab=PULLP}
 C {lab_pin.sym} 20 -80 0 1 {name=l34 lab=VDD}
-T {GFOOT to VDD in phase, so MG has
-Vds = VIN rather than VIN + Vtn;
-L=0.5 for leakage in power-down} -60 -35 0 0 0.15 0.15 {}
+T {PULL to VDD in phase; short and wide,
+so BOOST is precharged from VDD through
+ME and MG before it draws on CB} -60 -35 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 180 0 0 {name=CGP model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 150 0 1 {name=l35 lab=GFOOTP}
+C {sky130_fd_pr/nfet_01v8.sym} 600 180 0 0 {name=MEP L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 150 0 1 {name=l901 lab=GFOOTP}
+C {lab_pin.sym} 580 180 0 0 {name=l902 lab=VDD}
+C {lab_pin.sym} 620 210 0 1 {name=l903 lab=PULLP}
+C {lab_pin.sym} 620 180 0 1 {name=l904 lab=VSS}
+T {cascode, gate at VDD: GFOOT floats near
+BOOST - Vtn in phase, so MF and MH
+see at most VDD} 540 225 0 0 0.15 0.15 {}
+C {lab_pin.sym} 400 150 0 1 {name=l35 lab=PULLP}
 C {lab_pin.sym} 400 210 0 1 {name=l36 lab=VSS}
-T {about 25 fF: GFOOT falls slowly enough
-that BOOST follows and MG keeps Vds
-near VDD while P1DB rises} 340 225 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -80 0 0 {name=MFP L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -110 0 1 {name=l37 lab=GFOOTP}
+T {about 25 fF on PULL: absorbs the channel
+charge of MH and MF, which would lift
+PULL above VDD as P1DB rises} 340 225 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -80 0 0 {name=MFP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -110 0 1 {name=l37 lab=PULLP}
 C {lab_pin.sym} 780 -80 0 0 {name=l38 lab=P1DB}
 C {lab_pin.sym} 820 -50 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 820 -80 0 1 {name=l40 lab=VSS}
-T {pulls BOOST to VSS on P1DB, so MS opens
-first and CBOT follows; weak, so MG keeps
-up and its Vds stays near VDD on the edge} 740 -35 0 0 0.15 0.15 {}
+T {pulls PULL, GFOOT and BOOST to VSS on P1DB,
+after P1D has sent PGATE to VDD, so MS
+opens first and CBOT follows} 740 -35 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -80 0 0 {name=MSP L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -110 0 1 {name=l41 lab=V1P}
 C {lab_pin.sym} 1180 -80 0 0 {name=l42 lab=BOOSTP}
@@ -211,13 +222,14 @@ C {lab_pin.sym} 3600 -630 0 1 {name=l95 lab=V1P}
 C {lab_pin.sym} 3600 -570 0 1 {name=l96 lab=VSS}
 T {est. wire, route from int1 output} 3610 -560 0 0 0.15 0.15 {}
 T {BOOTSTRAPPED INPUT SWITCH, N HALF} -40 370 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MCN L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MCN L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l97 lab=CTOPN}
 C {lab_pin.sym} -20 500 0 0 {name=l98 lab=BOOSTN}
 C {lab_pin.sym} 20 530 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 20 500 0 1 {name=l100 lab=CTOPN}
 T {charges CB to VDD out of phase
-n-well on CTOP, off once BOOST > VDD} -60 545 0 0 0.15 0.15 {}
+n-well on CTOP, off once BOOST > VDD;
+W=2 holds CTOP at VDD as P1D rises} -60 545 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 500 0 0 {name=MPN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 470 0 1 {name=l101 lab=BOOSTN}
 C {lab_pin.sym} 380 500 0 0 {name=l102 lab=PGATEN}
@@ -245,13 +257,14 @@ C {lab_pin.sym} 420 790 0 1 {name=l113 lab=CBOTN}
 C {lab_pin.sym} 420 760 0 1 {name=l114 lab=VSS}
 T {CBOT follows BOOST to VSS out of phase
 off in phase as PGATE = CBOT} 340 805 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 760 0 0 {name=MKN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 760 0 0 {name=MKN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 730 0 1 {name=l115 lab=PGATEN}
 C {lab_pin.sym} 780 760 0 0 {name=l116 lab=P1D}
 C {lab_pin.sym} 820 790 0 1 {name=l117 lab=CBOTN}
 C {lab_pin.sym} 820 760 0 1 {name=l118 lab=VSS}
 T {turns MP on; lvt so PGATE follows
-CBOT up to 1.49 V and MP Vsg stays VDD} 740 805 0 0 0.15 0.15 {}
+CBOT up to 1.49 V and MP Vsg stays VDD;
+L=0.5 slows the charge PGATE dumps on CBOT} 740 805 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 760 0 0 {name=MTN L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 730 0 1 {name=l119 lab=V1N}
 C {lab_pin.sym} 1180 760 0 0 {name=l120 lab=BOOSTN}
@@ -260,33 +273,42 @@ C {lab_pin.sym} 1220 760 0 1 {name=l122 lab=VSS}
 T {input onto CBOT in phase} 1140 805 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1020 0 0 {name=MGN L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 990 0 1 {name=l123 lab=BOOSTN}
-C {lab_pin.sym} 380 1020 0 0 {name=l124 lab=VDD}
+C {lab_pin.sym} 380 1020 0 0 {name=l124 lab=CTOPN}
 C {lab_pin.sym} 420 1050 0 1 {name=l125 lab=GFOOTN}
 C {lab_pin.sym} 420 1020 0 1 {name=l126 lab=VSS}
-T {cascode: BOOST reaches VIN + VDD,
-so MF sees at most VDD} 340 1065 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1020 0 0 {name=MHN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {discharges BOOST; gate on CTOP, so it
+turns on with BOOST still at VIN + VDD
+and sees about Vgs rather than VIN + Vtn} 340 1065 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1020 0 0 {name=MHN L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 990 0 1 {name=l127 lab=VDD}
 C {lab_pin.sym} -20 1020 0 0 {name=l128 lab=P1DB}
-C {lab_pin.sym} 20 1050 0 1 {name=l129 lab=GFOOTN}
+C {lab_pin.sym} 20 1050 0 1 {name=l129 lab=PULLN}
 C {lab_pin.sym} 20 1020 0 1 {name=l130 lab=VDD}
-T {GFOOT to VDD in phase, so MG has
-Vds = VIN rather than VIN + Vtn;
-L=0.5 for leakage in power-down} -60 1065 0 0 0.15 0.15 {}
+T {PULL to VDD in phase; short and wide,
+so BOOST is precharged from VDD through
+ME and MG before it draws on CB} -60 1065 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1280 0 0 {name=CGN model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 1250 0 1 {name=l131 lab=GFOOTN}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1280 0 0 {name=MEN L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1250 0 1 {name=l905 lab=GFOOTN}
+C {lab_pin.sym} 580 1280 0 0 {name=l906 lab=VDD}
+C {lab_pin.sym} 620 1310 0 1 {name=l907 lab=PULLN}
+C {lab_pin.sym} 620 1280 0 1 {name=l908 lab=VSS}
+T {cascode, gate at VDD: GFOOT floats near
+BOOST - Vtn in phase, so MF and MH
+see at most VDD} 540 1325 0 0 0.15 0.15 {}
+C {lab_pin.sym} 400 1250 0 1 {name=l131 lab=PULLN}
 C {lab_pin.sym} 400 1310 0 1 {name=l132 lab=VSS}
-T {about 25 fF: GFOOT falls slowly enough
-that BOOST follows and MG keeps Vds
-near VDD while P1DB rises} 340 1325 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1020 0 0 {name=MFN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 990 0 1 {name=l133 lab=GFOOTN}
+T {about 25 fF on PULL: absorbs the channel
+charge of MH and MF, which would lift
+PULL above VDD as P1DB rises} 340 1325 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1020 0 0 {name=MFN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 990 0 1 {name=l133 lab=PULLN}
 C {lab_pin.sym} 780 1020 0 0 {name=l134 lab=P1DB}
 C {lab_pin.sym} 820 1050 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 820 1020 0 1 {name=l136 lab=VSS}
-T {pulls BOOST to VSS on P1DB, so MS opens
-first and CBOT follows; weak, so MG keeps
-up and its Vds stays near VDD on the edge} 740 1065 0 0 0.15 0.15 {}
+T {pulls PULL, GFOOT and BOOST to VSS on P1DB,
+after P1D has sent PGATE to VDD, so MS
+opens first and CBOT follows} 740 1065 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1020 0 0 {name=MSN L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 990 0 1 {name=l137 lab=V1N}
 C {lab_pin.sym} 1180 1020 0 0 {name=l138 lab=BOOSTN}

@@ -36,16 +36,40 @@ DAC select never moves while a phase-2 switch is closed.
 | Cell | Contents | Main sizes |
 |---|---|---|
 | tabis_bias | IBIAS diode, mirror chain, cascode levels, power-down clamps | 20 uA in all, no self-biased loop |
-| tabis_ota1 | folded cascode, pfet_01v8_lvt pair | pair W/L = 42.5/2 (85 um²), 20 uA tail, 12 uA loads, 22 uA sinks, 45 uA in all |
+| tabis_ota1 | folded cascode, pfet_01v8_lvt pair in weak inversion, long fixed sinks with a small CMFB-controlled part, 1.8 pF output load | pair W/L = 120/1, 25 uA tail, 15 uA loads, sinks L = 12 with 3 uA under CMFB control, 61 uA in all |
 | tabis_cmfb1 | switched-capacitor CMFB | 100 fF sense, 50 fF refresh a side |
-| tabis_sw1 | bootstrapped input switches, DAC, top-plate and reset switches | input lvt nfet 4/0.15, 200 fF boost |
+| tabis_sw1 | bootstrapped input switches, DAC, top-plate and reset switches | input lvt nfet 4/0.15, 200 fF boost, discharge cascode gated from the boost capacitor's top |
 | tabis_cap1 | MIM array, unit 125 fF | Cs1 4 units, Cf1 16 units a side |
-| tabis_ota2, tabis_cmfb2, tabis_sw2, tabis_cap2 | second integrator | half current; pair kept at 85 um²; Cs2 2, Cd2 1, Cf2 4 units |
+| tabis_ota2, tabis_cmfb2, tabis_sw2, tabis_cap2 | second integrator | first-cut OTA at half current; pair kept at 85 um²; 0.3 pF grounded output load a side; Cs2 2, Cd2 1, Cf2 4 units |
 | tabis_comp | StrongARM, NOR latch, phase-1 latch | lvt nfet pair 4/0.15, 6 uA limiter |
 | tabis_clkgen | CLK buffer, clock gate, non-overlap generator, DAC select | poly-RC phase delays of about 4 ns |
 | tabis_seq | release synchroniser, reset and VALID counter | 15 kit cells, 6 flops |
 
 Port and net conventions are in doc/cells.rst.
+
+### First integrator layout
+
+int1 (OTA1, CMFB1, the switches and the capacitor array) is drawn by a
+Magic Tcl script, layout/tabis_int1.tcl, on the kit's device generators. The
+script reads every size from the cells' netlists, so a resized device needs
+no redrawing. The P and N halves are mirror images, with P trunks on the
+left and N trunks on the right. The input pair and the folding sinks are
+interdigitated with dummies on one common centroid. Cs1 and Cf1 form one
+common-centroid array of 40 MIM units inside a ring of 30 dummies. The
+summing nodes, the Cs1 top plates, the CMFB's switched nodes and CMC run
+between VSS shield tracks, and clock tracks run next to the device rows, so
+every clock couples less than 0.8 fF onto those nodes and the same onto
+both halves. The cell is 180 x 342 um.
+
+![int1 layout](doc/tabis_int1_layout.png)
+
+The build writes build/gds/tabis_int1.gds and a schematic netlist of the
+drawn cell assembled from its children without their estimated wire loads.
+signoff/tabis_int1.toml checks DRC (KLayout deck and Magic's full rules),
+LVS and the capacitance-only extraction, and runs the settle bench on it.
+In signoff/tabis.toml every bench that instantiates tabis_int1 simulates it
+extracted; the noise and stability benches run OTA1 and CMFB1 from their
+schematics. `make plots` redraws the picture above from the GDS.
 
 ## Results
 
@@ -147,18 +171,22 @@ and the VALID edges. Project rows hold these counts in every run.
   input common mode of about 0.55 V at ss_cold. At a 0.4 V common mode the
   clkgen bench gets 4 of 9 decisions wrong there. In operation the common
   mode is held at VDD/2 by int2's CMFB.
-- The bootstraps put up to 2.1 V across a device for about 0.1 ns at their
-  clock edges (ff_hot). In steady state no device sees more than VDD. The
-  boosted nodes also reverse-bias their wells by up to 3.2 V, which has not
-  been checked against the kit's junction limits.
+- The bootstrap devices see up to 1.06 to 1.15 times VDD for about 0.1 ns
+  at the P1D edges with int1 extracted (2.10 V at ff_hot), 1.016 to 1.035
+  times on the schematic, so the settle bench's stress row is open. In
+  steady state no device sees more than VDD. The boosted nodes also
+  reverse-bias their wells by up to 3.2 V, which has not been checked
+  against the kit's junction limits.
 - The supply range reaches 1.98 V, while the kit's 1.8 V device models are
   valid to 1.95 V. The ff_hot corner runs at 1.98 V on those models.
-- The mismatch row reads -0.70 to +0.51 % FS (mean ± 3 sigma of 6
-  samples). Six samples bound sigma loosely, so this does not yet show the
-  1 % row with margin.
-- The mismatch run covers what the kit's statistical models cover. Wiring
-  asymmetry and layout-dependent charge injection are not in it, since
-  nothing is drawn yet.
+- In a 30-seed mismatch run of the mean bench at tt (int1 from its
+  schematic), 3 samples lost a decision (DOUT against the decision the DAC
+  used), which moved their corrected means by 0.6 to 1.7 % FS. The cause is
+  not yet found. The other 27 samples lie within -0.23 and +0.25 % FS. The
+  six samples that CI runs kept every decision.
+- Only int1 is drawn. Its settle row is met on the extracted int1 but stays
+  open in signoff/tabis_int1.toml until the bias, clock generator and int2
+  that the bench also simulates are drawn.
 
 ## Ports
 
@@ -185,8 +213,9 @@ Two commands are used in a fresh clone:
   `signoff run` whole on each configuration in signoff/.
 
 The project needs these tools on PATH: `signoff` (the sign-off command),
-ngspice with its d_cosim library for Icarus, xschem, Yosys, Icarus Verilog,
-GNU make, GNU patch and Python 3 with NumPy. pytest is installed by
+ngspice with its d_cosim library for Icarus, xschem, Magic, Yosys, Icarus
+Verilog, GNU make, GNU patch and Python 3 with NumPy (KLayout's Python
+module for `make plots`). pytest is installed by
 `.ci/run`. The SKY130 kit is read from `$PDK_ROOT`.
 
 `signoff` judges the benches against the rows of the specification. Only a
@@ -199,6 +228,7 @@ row and every part not built yet, with its reason.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics |
+| layout/ | the int1 layout script and the picture generator |
 | spice/ | integrator levels, the top level and the sequencer's d_cosim view as plain SPICE |
 | rtl/, synth/ | the sequencer in SystemVerilog and its synthesis to kit cells |
 | benches/ | ngspice decks and their post-processing |
@@ -206,4 +236,4 @@ row and every part not built yet, with its reason.
 | meas/ | measurement code: bitstream mean, sinc3 and sine fit, settling error |
 | tests/ | unit tests, test inputs and planted bench bugs (cases/), planted circuit faults (faults/) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | cells and ports, design review, design failures |
+| doc/ | cells and ports, design review, design failures, the crossings table |
