@@ -135,7 +135,8 @@ on from the plan's.  Cases marked open stand in ``signoff/pending``.
      - serious
      - The OTA1 redesign lowers the sinks' and loads' gm ratios to the pair
        to 1.2 and 1.1 and enlarges every matched device.  Six samples give
-       -0.28 to +0.19 % FS (mean -+ 3 sigma, tt, schematic).
+       -0.28 to +0.19 % FS (mean -+ 3 sigma, tt) on the schematic and
+       -0.54 to +0.36 % FS with int1 extracted, so the case stays open.
      - The mean row (6 samples).  ``make mismatch`` runs 30 fixed seeds at
        tt and ss_cold outside CI.  At tt (int1 from its schematic) 27 of
        30 samples lie within -0.23 and +0.25 % FS and 3 lost a decision, so
@@ -223,6 +224,8 @@ on from the plan's.  Cases marked open stand in ``signoff/pending``.
        d_cosim, its outputs through kit buffers and its clock pins modelled
        by their Liberty capacitance.  pd, active and datavalid keep the
        synthesised kit cells.  The maximum step went from 2 ns to 5 ns once
-       case 13 was closed.
+       case 13 was closed.  With int1 extracted (fingers merged) the whole
+       circuit still takes 2.8 to 3.1 CPU-s per clock, over the 2 CPU-s
+       target, so the case stays open.
      - Every whole-circuit bench prints ``cpu_s_per_clock``.  The CI run's
        time and CPU time are in the README.

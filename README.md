@@ -73,79 +73,97 @@ schematics. `make plots` redraws the picture above from the GDS.
 
 ## Results
 
-All figures come from schematic simulation (there is no layout yet), in the
-sign-off run `signoff run signoff/tabis.toml` of 2026-12-23 on the sources
-of commit "Sequencer RTL in the long benches, charge tolerance below the kit
-cells' node charge, lost-state counts in every whole-circuit run", and are
-the worst over the corners each row covers. Corners are tt (1.8 V, 27 C),
-ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
+All figures come from the clean-clone CI run (`.ci/run`, which calls
+`signoff run` on signoff/tabis.toml and signoff/tabis_int1.toml) of commit
+"OTA1 redesigned for noise and offset, bootstrap edges re-sequenced, real
+bench loads, int1 drawn in Magic and simulated extracted, mismatch and
+crossings targets", 2026-12-23, and are the worst over the corners each row
+covers. Every bench that instantiates tabis_int1 simulates it extracted from
+its layout (capacitance only); every other block, and OTA1 and CMFB1 in the
+noise and stability benches, come from the schematic. signoff words every
+row "on the schematic" while any block of a bench has no layout. Corners are
+tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot
+(1.98 V, 85 C).
 
-| Figure | Limit | Result | Corner | Status |
-|---|---|---|---|---|
-| int1 settling error (settle) | at most 0.1 % | 0.0646 (0.0453 to 0.0646) % | ff_hot | met |
-| corrected mean, quarter-scale DC (quarter) | at least -1, at most 1 % FS | -0.0037 (-0.0037 to -0.0026) % FS | ss_hot | met |
-| corrected mean under mismatch, mean ± 3 sigma of 6 samples (mean) | at least -1, at most 1 % FS | -0.702 (-0.702 to 0.513) % FS | tt | met |
-| SINAD, -6 dBFS 2 kHz, sinc3 by 32 (tone) | at least 50 dB | 60.9 dB | tt | met |
-| data-valid time after PD release (datavalid) | at most 16 us | 8.967 (8.966 to 8.967) us | ss_cold | met |
-| output common mode error at VALID (datavalid) | at most 50 mV | 21.2 (15.0 to 21.2) mV | ff_hot | met |
-| power-down current, CLK running (pd) | at most 1 uA | 0.088 uA | ff_hot | met |
-| active supply current (active) | at most 400 uA | 89.1 uA | tt | met |
-| int1 phase margin (stability) | at least 60 deg | 80.9 (80.9 to 84.7) deg | ff_hot | met |
-| int2 phase margin (stability) | at least 60 deg | 81.8 (81.8 to 85.7) deg | ff_hot | met |
-| int1 CMFB phase margin (stability) | at least 45 deg | 80.3 (80.3 to 81.7) deg | ss_cold | met |
-| int2 CMFB phase margin (stability) | at least 45 deg | 81.8 (81.8 to 82.2) deg | ff_hot | met |
-| P2D fall to first DAC-select change (clkgen) | at least 0 ns | 1.215 (1.215 to 3.141) ns | ff_hot | met |
-| power-down current at tt (pd) | at most 1 uA | 0.060 uA | tt | met |
-| DOUT against the DAC's decision, lost or extra GCLK pulses (quarter, mean, tone, datavalid) | 0 | 0 in every run | all | met |
-| VALID edges (quarter, mean, tone, datavalid) | exactly 1 | 1 in every run | all | met |
+| Figure (bench) | Limit | Result | Corner | int1 | Status |
+|---|---|---|---|---|---|
+| int1 settling error (settle) | at most 0.1 % | 0.0495 (0.0352 to 0.0495) % | ff_hot | extracted | met; open in tabis_int1.toml until bias, clkgen and int2 are drawn |
+| corrected mean, quarter-scale DC (quarter) | at least -1, at most 1 % FS | -0.0083 (-0.0083 to -0.0066) % FS | ff_hot | extracted | met |
+| corrected mean under mismatch, mean ± 3 sigma of 6 samples (mean) | at least -1, at most 1 % FS | -0.539 (-0.539 to 0.357) % FS | tt | extracted | met |
+| SINAD, -6 dBFS 2 kHz, sinc3 by 32 (tone) | at least 50 dB | 61.0 dB | tt | extracted | met |
+| data-valid time after PD release (datavalid) | at most 16 us | 8.967 (8.966 to 8.967) us | ss_cold | extracted | met |
+| output common-mode error at VALID (datavalid) | at most 50 mV, project row 25 mV | 4.2 (1.6 to 4.2) mV | ss_hot | extracted | met |
+| the same, each of 6 mismatch samples (datavalid) | project row 25 mV | 15.1 (7.0 to 15.1) mV | tt | extracted | met |
+| power-down current, CLK running (pd) | at most 1 uA | 0.297 uA | ff_hot | extracted | met |
+| power-down current at tt (pd) | at most 1 uA | 0.061 uA | tt | extracted | met |
+| active supply current (active) | at most 400 uA | 106.9 uA | tt | extracted | met |
+| int1 phase margin (stability) | at least 60 deg | 84.6 (84.6 to 86.1) deg | ff_hot | schematic | met |
+| int1 phase-1 hold loop phase margin (stability) | project row 60 deg | 83.0 (83.0 to 84.5) deg | ff_hot | schematic | met |
+| int2 phase margin (stability) | at least 60 deg | 85.2 (85.2 to 87.2) deg | ff_hot | schematic | met |
+| int1 CMFB phase margin (stability) | at least 45 deg | 86.6 (86.6 to 87.6) deg | ss_cold | schematic | met |
+| int2 CMFB phase margin (stability) | at least 45 deg | 85.2 (85.2 to 85.6) deg | ss_cold | schematic | met |
+| OTA1 in-band noise at the input, estimate from .noise (noise) | project row 15 uV rms | 13.2 (10.6 to 13.2) uV rms | ff_hot | schematic | met |
+| DAC selects off to the next decision (clkgen) | project row 0 ns | 11.9 (11.9 to 34.6) ns | ff_hot | extracted | met |
+| bootstrap device voltage over VDD (settle) | project row 1.0 | 1.149 (1.061 to 1.149) | ss_cold | extracted | missed, in signoff/pending |
+| DOUT against the DAC's decision, lost or extra GCLK pulses (quarter, mean, tone, datavalid) | 0 | 0 in every run | all | extracted | met |
+| VALID edges (quarter, mean, tone, datavalid) | exactly 1 | 1 in every run | all | extracted | met |
 
 Rows not listed stand in signoff/pending: the peak SNDR and the model
 agreement (the real-number model is not built yet), and the sequencer's
-bench, reset test and flow. The tone bench kept every decision over its 640
-clocks, and its SINAD is that of an ideal second-order loop through the same
-decimation and fit (58 to 62 dB over the sine's phase).
+bench, reset test and flow. The power-down current at ff_hot rose from
+0.088 uA to 0.297 uA with this commit, which made the bootstraps' precharge
+pfet short (L = 0.5 to 0.15 um) and redesigned OTA1; the two causes have not
+been separated.
 
 The pd bench integrates the supply current over the simulator's own time
 points. It also prints the currents drawn in power-down from the references,
 VCM and the inputs, all below 0.001 uA at ff_hot.
 
-The int1 settling error includes the static error against the ideal
-full-scale step (about 0.045%, from OTA1's 66 dB loop gain). In earlier
-`signoff sim` runs of the settle bench at each corner (schematic, same
-day), the dynamic part against the settled value stayed below 0.003%, and
-the model bench's fit of the end-of-phase error stayed below 0.1 uV, so
-settling and slewing add no distortion that the model has to carry.
+The int1 settling error is almost all static, against the ideal full-scale
+step (about 0.035 to 0.05 %, from OTA1's 67 to 68 dB loop gain); its
+dynamic part stays below 0.003 % in the same runs.
+
+Outside CI, on 2026-12-23:
+
+- `make crossings` ran the settle, stability, clkgen, noise, datavalid and
+  pd benches at seven crossings of the supply, temperature and RC ranges
+  (doc/crossings.md, generated). Every row holds there except the bootstrap
+  stress row (up to 1.156 times VDD at ss with low RC, -40 C).
+- `make mismatch MISMATCH_CORNERS=tt MISMATCH_FLAGS=--schematic` (30 seeds
+  at tt, int1 from its schematic, before the layout was final) gave a mean
+  of +0.031 % FS and sigma 0.39 % FS, mean ± 3 sigma -1.13 to +1.19 % FS,
+  because samples 21, 23 and 26 lost a decision. The other 27 samples lie
+  within -0.23 and +0.25 % FS. The ss_cold half has not been run.
 
 ### Run time
 
-The clean-clone CI run (`.ci/run`) of commit "README results, run time and
-limitations from the sign-off run; design review of the first cut; failure
-notes for the latch flip, d_cosim and the supply average" took 1,987 s (33
-minutes) on this 8-core machine and 149 CPU-minutes in all, and gave the
-figures above. With every core busy the whole circuit takes 2.5 to 2.9 CPU-s
-per clock in the quarter and mean benches (sign-off run above), over the
-2 CPU-s target, so a 2-core machine would need about 80 minutes. signoff
-starts the command benches first, so the 640-clock tone run (about 21
-minutes at about 2 CPU-s per clock) begins about 10 minutes into the run
-and sets its length. About two thirds of the 500 time points of a clock sit
-at the clock edges. The CPU figure stands in signoff/pending.
+The clean-clone CI run above took 2,752 s (46 minutes) on this 8-core
+machine and 241 CPU-minutes in all, over the 30-minute and 180 CPU-minute
+aims. With every core busy the whole circuit takes 2.8 to 3.1 CPU-s per
+clock in the quarter and mean benches and 3.5 to 5.7 in the datavalid
+bench, which simulates the sequencer's kit cells. The 640-clock tone run
+took 29 minutes at 2.6 CPU-s per clock and began 15 minutes into the run,
+after the command benches and the mean bench's mismatch samples, so it
+sets the run's length. A 2-core machine would need about two hours. Magic
+extracts each finger as a transistor of its own, which made the whole
+circuit 1.75 times slower than with the schematic int1; the benches read
+the extraction with each transistor's fingers merged into one multi-finger
+device, 1.2 times the schematic's cost. The CPU figure stands in
+signoff/pending.
 
 ### Noise estimates
 
-The noise bench runs `.noise` on OTA1 and OTA2 in their phase-2 networks
-and refers their noise to the modulator input. Its figures are estimates
-(ngspice devices are silent in transient), from `signoff sim` runs of the
-noise bench at each corner on the schematic, 2026-12-23.
+The noise bench runs `.noise` on OTA1 and OTA2 (from their schematics) in
+their phase-2 networks and refers their noise to the modulator input. Its
+figures are estimates (ngspice devices are silent in transient), from the
+CI run above.
 
 | Figure (uV rms, 16 Hz to 4 kHz) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| OTA1 flicker | 24.5 | 22.4 | 24.4 | 25.8 |
-| OTA1 sampled thermal | 24.7 | 20.4 | 25.3 | 28.3 |
-| OTA1 in-band total | 34.9 | 30.4 | 35.3 | 38.4 |
-| OTA2, at the modulator input | 2.6 | 2.2 | 2.6 | 2.8 |
-
-OTA1 is over the 15 uV it must reach before int1 is drawn, so its redesign
-stands in signoff/pending.
+| OTA1 flicker | 8.1 | 7.6 | 8.2 | 8.3 |
+| OTA1 sampled thermal | 8.7 | 7.1 | 8.9 | 10.0 |
+| OTA1 in-band total | 12.0 | 10.6 | 12.3 | 13.2 |
+| OTA2, at the modulator input | 2.2 | 1.9 | 2.2 | 2.4 |
 
 ### Simulation set-up
 
