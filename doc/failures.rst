@@ -172,6 +172,13 @@ Benches
   disagreed with the DAC's decision at clock 56 and the corrected mean was
   0.78 % FS off, where the same netlists at the default 1e-3 and a 5 ns
   step kept every decision (-0.0027 % FS).  The decks keep the default.
+- In a 30-seed mismatch run of the mean bench at tt, samples 21, 23 and 26
+  each lost a decision (DOUT against the decision the DAC used), at the
+  5 ns step and ``chgtol=1e-15`` that kept every decision in every other
+  run.  Sample 21 rerun with the same seed over its first 58 us, with more
+  nodes saved, kept every decision, so the loss follows the time steps and
+  is a solver effect of the same kind as the latch flip.  It is not yet
+  fixed and stands in signoff/pending.
 - The supply-current average resampled the branch current on a uniform
   grid whose step divided the clock period, so every clock was read at
   the same phases and the edge spikes were missed or overweighted (43 nA
