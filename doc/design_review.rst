@@ -139,8 +139,9 @@ on from the plan's.  Cases marked open stand in ``signoff/pending``.
        -0.54 to +0.36 % FS with int1 extracted, so the case stays open.
      - The mean row (6 samples).  ``make mismatch`` runs 30 fixed seeds at
        tt and ss_cold outside CI.  At tt (int1 from its schematic) 27 of
-       30 samples lie within -0.23 and +0.25 % FS and 3 lost a decision, so
-       the case stays open; ss_cold has not been run.
+       30 samples lie within -0.23 and +0.25 % FS and 3 lost a decision.  At
+       ss_cold (int1 extracted) mean -+ 3 sigma is -0.50 to +0.54 % FS with
+       no decision lost, so the case stays open.
    * - 12
      - No bench checked that DOUT is the decision the DAC used.  One
        disagreement in a 256-clock window moves the corrected mean by

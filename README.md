@@ -133,7 +133,11 @@ Outside CI, on 2026-12-23:
   at tt, int1 from its schematic, before the layout was final) gave a mean
   of +0.031 % FS and sigma 0.39 % FS, mean ± 3 sigma -1.13 to +1.19 % FS,
   because samples 21, 23 and 26 lost a decision. The other 27 samples lie
-  within -0.23 and +0.25 % FS. The ss_cold half has not been run.
+  within -0.23 and +0.25 % FS.
+- `make mismatch MISMATCH_CORNERS=ss_cold` (30 seeds at ss_cold, int1
+  extracted, the committed design) gave a mean of +0.019 % FS and sigma
+  0.174 % FS (95 % upper bound 0.234), mean ± 3 sigma -0.50 to +0.54 % FS,
+  samples -0.26 to +0.33 % FS, and no sample lost a decision.
 
 ### Run time
 
