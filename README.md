@@ -57,7 +57,8 @@ left and N trunks on the right. The input pair and the folding sinks are
 interdigitated with dummies on one common centroid. Cs1 and Cf1 form one
 common-centroid array of 40 MIM units inside a ring of 30 dummies. The
 summing nodes, the Cs1 top plates, the CMFB's switched nodes and CMC run
-between VSS shield tracks, and clock tracks run next to the device rows, so
+between VSS shield tracks, and clock tracks run next to the device rows. In
+`signoff extract` of the committed layout (capacitance only, 2026-12-23)
 every clock couples less than 0.8 fF onto those nodes and the same onto
 both halves. The cell is 180 x 342 um.
 
