@@ -155,11 +155,11 @@ ldc2hn dc2hn xsw2h.ctopn 1e12
 * TAIL REPLICAS
 * Same size and bias as each OTA tail, drain copied from it, to read the tail's saturation voltage.
 brt1 rt1 0 v=v(xota1.tail)
-xrt1 rt1 vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=120 nf=15 ad=18.56 as=18.56 pd=132.64 ps=132.64
+xrt1 rt1 vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=316.8 nf=12 ad=45.936 as=53.592 pd=320.28 ps=373.66
 brt2 rt2 0 v=v(xota2.tail)
 xrt2 rt2 vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=60 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9
 brt1h rt1h 0 v=v(xota1h.tail)
-xrt1h rt1h hvbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=120 nf=15 ad=18.56 as=18.56 pd=132.64 ps=132.64
+xrt1h rt1h hvbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=316.8 nf=12 ad=45.936 as=53.592 pd=320.28 ps=373.66
 
 .control
 set num_threads=1

@@ -159,8 +159,11 @@ on from the plan's.  Cases marked open stand in ``signoff/pending``.
        default charge tolerance, and the phase-1 latch, a flop and the clock
        gate lost their state in long runs.
      - serious
-     - A solver effect (doc/failures.rst).  Every whole-circuit deck sets
-       ``chgtol=1e-15``.
+     - A solver effect (doc/failures.rst).  ``chgtol=1e-15`` did not cure
+       the phase-1 latch, which still flipped in 3 of 30 mismatch samples.
+       The latch is now built of the comparator's own transistors, with
+       junction areas and wire on its stored nodes.  Every whole-circuit
+       deck keeps ``chgtol=1e-15`` and the 5 ns step.
      - The counts of case 12 in every whole-circuit run.
    * - 14
      - The supply-current average resampled the branch current on a grid
@@ -196,7 +199,10 @@ on from the plan's.  Cases marked open stand in ``signoff/pending``.
      - The discharge cascode's gate moved to the boost capacitor's top,
        with a cascode gated by VDD above the precharge devices.  The worst
        device fell from 2.08 V to 2.01 V, still 1.6 to 3.5 % over VDD at
-       the P1D rise, so the case stays open.
+       the P1D rise.  In the drawn int1 every clock line and the pull
+       nodes run between VSS shields, which took the extracted figure from
+       6.1 % to about 1.5 % over VDD.  The drivers' own overshoot and the
+       bench's input step remain, so the case stays open.
      - The settle bench prints the worst Vgs, Vgd and Vds of every
        bootstrap device and their ratio to VDD at every corner.
    * - 18
@@ -224,9 +230,10 @@ on from the plan's.  Cases marked open stand in ``signoff/pending``.
      - The quarter, mean and tone benches run the sequencer's RTL in
        d_cosim, its outputs through kit buffers and its clock pins modelled
        by their Liberty capacitance.  pd, active and datavalid keep the
-       synthesised kit cells.  The maximum step went from 2 ns to 5 ns once
-       case 13 was closed.  With int1 extracted (fingers merged) the whole
-       circuit still takes 2.8 to 3.1 CPU-s per clock, over the 2 CPU-s
-       target, so the case stays open.
+       synthesised kit cells.  Looser solver options (default charge
+       tolerance, 10 ns step, ``xtrtol=14``) halved the Newton iterations
+       a clock but lost a decision in a 30-seed run (doc/failures.rst), so
+       the decks keep ``chgtol=1e-15`` and the 5 ns step and the case stays
+       open.
      - Every whole-circuit bench prints ``cpu_s_per_clock``.  The CI run's
        time and CPU time are in the README.

@@ -173,12 +173,35 @@ Benches
   0.78 % FS off, where the same netlists at the default 1e-3 and a 5 ns
   step kept every decision (-0.0027 % FS).  The decks keep the default.
 - In a 30-seed mismatch run of the mean bench at tt, samples 21, 23 and 26
-  each lost a decision (DOUT against the decision the DAC used), at the
-  5 ns step and ``chgtol=1e-15`` that kept every decision in every other
-  run.  Sample 21 rerun with the same seed over its first 58 us, with more
-  nodes saved, kept every decision, so the loss follows the time steps and
-  is a solver effect of the same kind as the latch flip.  It is not yet
-  fixed and stands in signoff/pending.
+  lost four decisions in all (DOUT against the decision the DAC used), at
+  the 5 ns step and ``chgtol=1e-15``.  A first rerun without signoff's
+  start-up file (``ngbehavior=hsa``) simulated a different circuit and kept
+  every decision, which wrongly pointed at the time steps alone.  The
+  same decks rerun with that file reproduce the original runs exactly, with
+  the decision nodes saved.  In every loss Y moved 2.5 ns after P1 fell,
+  with Q, P1 and CLEARB steady: the solver took a 1 ns step and then a
+  0.22 ns step into the next edge, where the clock before took steps of
+  0.8, 0.5 and 0.3 ns, and the kit latch's hold loop came out in its other
+  state.  The DAC used the flipped Y until P1 rose again.  The kit cell's
+  netlist has no junction areas, so its stored node is too small for the
+  step control even at ``chgtol=1e-15``.  The phase-1 latch is now built of
+  the comparator's own transistors, with their junction areas and 1 fF of
+  wire on each stored node.
+- With that latch the quarter, mean and tone decks were tried at the
+  default charge tolerance, a 10 ns maximum step and ``xtrtol=14``.  On 24
+  clocks of the mean deck at tt the Newton iterations fell from 59,200 to
+  29,500, the 640-clock tone run and six mean samples kept every decision
+  at 1.35 to 1.45 CPU-s a clock with every core busy (2.8 to 3.1 before),
+  and the six samples read the same corrected means within 0.0012 % FS as
+  at the old options.  In a 30-seed run at tt, stopped after 12 samples,
+  sample 10 lost a decision at clock 5: in one 0.32 ns step just after a
+  0.4 ns step across the P1D fall, the StrongARM's outputs, the NOR latch
+  and the phase-1 latch all changed state, with the comparator's inputs moving smoothly
+  and the phase-1 latch closed.  That is a Newton solution landing in the
+  other state of the whole chain, so the decks keep ``chgtol=1e-15``, the
+  5 ns step and the default truncation tolerance.  Device bypass cut a
+  further 10 % and was not tried in long runs, because it once flipped a
+  flop.
 - The supply-current average resampled the branch current on a uniform
   grid whose step divided the clock period, so every clock was read at
   the same phases and the edge spikes were missed or overweighted (43 nA
@@ -233,3 +256,15 @@ Layout
   rows, and the CMFB devices put their island pin farthest from the gate.
   Every clock coupling onto those nodes is 0.75 fF or less and the error
   at VALID is 1.7 mV at tt.
+- With int1 extracted, its bootstrap devices saw up to 2.10 V at ff_hot
+  (1.061 times VDD), against 1.016 to 1.035 on the schematic.  The clock
+  trunks and tracks ran side by side at a 0.9 um pitch, so P1D coupled
+  25.7 fF into P1DB and kicked it 120 mV above VDD just before P1D rose,
+  and P1 coupled 24 fF into OTA1's VBN.  Every clock trunk and track now
+  runs between VSS shields, and the largest clock-to-clock coupling is
+  0.7 fF (396 fF summed over all clock pairs before, 111 fF after).  The
+  worst device then read 1.024 to 1.036, from int1's PULL node, which rose
+  47 to 58 mV above VDD after P1D fell through 6 fF from PGATE and CTOP.
+  The PULL tracks are shielded like the summing nodes, which brings the
+  worst device to 1.011 to 1.016 (settle bench, four corners, int1
+  extracted, signoff sim before the CI run).

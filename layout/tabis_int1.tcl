@@ -42,8 +42,11 @@ set array_side 7.76
 set trunk_first {{X1P xcmfb/RAP} VSS {T1P CMC} VSS O1P xcmfb/RBP VSS}
 # Channel tracks of these nets get a VSS track on either side. The CMFB's own nodes are added
 # below: its refresh capacitors are small, so a few fF of clock coupling moves the common mode.
-set islands {X1P X1N T1P T1N CMC}
-# Clock and reset tracks go nearest the row, so their pin stubs are short.
+# The bootstraps' pull nodes are shielded too, since a kick from PGATE or CTOP puts the pull
+# devices above the supply.
+set islands {X1P X1N T1P T1N CMC xsw/PULLP xsw/PULLN}
+# Clock and reset tracks go nearest the row, so their pin stubs are short. Every clock track and
+# trunk has VSS on either side, to keep the edges off the other clocks and the bias and signal lines.
 set clock_nets {P1 P1B P1D P1DB P2 P2B RST RSTB DPP_B DPN DNP_B DNN}
 set shared_nets {VDD VSS VCM CMC VREFP VREFN VBP VBPC VBNC VBN P1 P1B P1D P1DB P2 P2B RST RSTB}
 
@@ -641,7 +644,7 @@ foreach row $all_rows place $row_places {
     }
     set shielded {}
     foreach slot $slots {
-        if {[lindex $slot 0] in $islands || [lindex $slot end] in $islands} {
+        if {[lindex $slot 0] in [concat $islands $clock_nets] || [lindex $slot end] in $islands} {
             if {[lindex $shielded end] ne "VSS"} { lappend shielded VSS }
             lappend shielded $slot VSS
         } elseif {$slot ne "VSS" || [lindex $shielded end] ne "VSS"} {
@@ -698,6 +701,7 @@ foreach channel $channels {
 set columns {}
 set trunks [dict create]
 set vss_columns {}
+set clock_columns {}
 foreach group $trunk_first {
     if {$group eq "VSS"} {
         lappend vss_columns [llength $columns]
@@ -726,16 +730,30 @@ foreach net [concat $top_ports [dict keys $spans]] {
     # a port that no device uses still gets its pin
     if {$key in $top_ports || [mirror_net $key] in $top_ports} { lappend ys 0.2 0.8 }
     set span [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+    set clock [expr {$key in $clock_nets}]
     set column 0
     foreach used $columns {
-        set free 1
+        set free [expr {($column in $clock_columns) == $clock}]
         foreach other $used {
             if {[lindex $span 0] < [lindex $other 1] + 1.5 && [lindex $other 0] < [lindex $span 1] + 1.5} { set free 0 }
         }
         if {$free} break
         incr column
     }
-    if {$column == [llength $columns]} { lappend columns {} }
+    if {$column == [llength $columns]} {
+        # a new clock column goes between VSS columns
+        if {$clock && [lindex $vss_columns end] != $column - 1} {
+            lappend vss_columns $column
+            lappend columns [list [list 0 $y_high]]
+            incr column
+        }
+        lappend columns {}
+        if {$clock} {
+            lappend clock_columns $column
+            lappend vss_columns [llength $columns]
+            lappend columns [list [list 0 $y_high]]
+        }
+    }
     lset columns $column [concat [lindex $columns $column] [list $span]]
     dict set trunks $key [list $column $span]
 }

@@ -118,12 +118,89 @@ T {RST clears the latch too: a symmetric latch left to itself sits at mid-rail i
 T {operating point and draws tens of uA; the spare input keeps both sides loaded alike} 700 50 0 0 0.2 0.2 {}
 T {OA falls first when INP > INN, so Q = 1} 700 -110 0 0 0.2 0.2 {}
 T {PHASE-1 LATCH} 1020 -330 0 0 0.3 0.3 {}
-C {sky130_stdcells/dlrtp_1.sym} 1110 -180 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1020 -200 0 0 {name=l78 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1020 -180 0 0 {name=l79 sig_type=std_logic lab=P1}
-C {lab_pin.sym} 1020 -160 0 0 {name=l80 sig_type=std_logic lab=CLEARB}
-C {lab_pin.sym} 1200 -200 0 1 {name=l81 sig_type=std_logic lab=Y}
 T {transparent in P1 only, so Y never moves while P2D is high} 1020 -250 0 0 0.2 0.2 {}
+T {own transistors in place of a kit latch: the kit netlist has no junction areas, so its} 1020 -230 0 0 0.2 0.2 {}
+T {storage node holds under 1 fF and a long time step into the P2D edge could flip it} 1020 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=MLIP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 170 0 1 {name=l200 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 200 0 0 {name=l201 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 1060 230 0 1 {name=l202 sig_type=std_logic lab=P1N}
+C {lab_pin.sym} 1060 200 0 1 {name=l203 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 320 0 0 {name=MLIN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 290 0 1 {name=l204 sig_type=std_logic lab=P1N}
+C {lab_pin.sym} 1020 320 0 0 {name=l205 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 1060 350 0 1 {name=l206 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 320 0 1 {name=l207 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 320 0 0 {name=MLTN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1200 290 0 1 {name=l208 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1160 320 0 0 {name=l209 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 1200 350 0 1 {name=l210 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1200 320 0 1 {name=l211 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 200 0 0 {name=MLTP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1200 170 0 1 {name=l212 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1160 200 0 0 {name=l213 sig_type=std_logic lab=P1N}
+C {lab_pin.sym} 1200 230 0 1 {name=l214 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1200 200 0 1 {name=l215 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 200 0 0 {name=MLAP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1340 170 0 1 {name=l216 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1300 200 0 0 {name=l217 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1340 230 0 1 {name=l218 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1340 200 0 1 {name=l219 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 200 0 0 {name=MLBP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 170 0 1 {name=l220 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 200 0 0 {name=l221 sig_type=std_logic lab=CLEARB}
+C {lab_pin.sym} 1460 230 0 1 {name=l222 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1460 200 0 1 {name=l223 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 320 0 0 {name=MLAN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1340 290 0 1 {name=l224 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1300 320 0 0 {name=l225 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1340 350 0 1 {name=l226 sig_type=std_logic lab=SM}
+C {lab_pin.sym} 1340 320 0 1 {name=l227 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 440 0 0 {name=MLBN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1340 410 0 1 {name=l228 sig_type=std_logic lab=SM}
+C {lab_pin.sym} 1300 440 0 0 {name=l229 sig_type=std_logic lab=CLEARB}
+C {lab_pin.sym} 1340 470 0 1 {name=l230 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1340 440 0 1 {name=l231 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 200 0 0 {name=MLFP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 170 0 1 {name=l232 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1540 200 0 0 {name=l233 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1580 230 0 1 {name=l234 sig_type=std_logic lab=FP}
+C {lab_pin.sym} 1580 200 0 1 {name=l235 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 80 0 0 {name=MLGP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 50 0 1 {name=l236 sig_type=std_logic lab=FP}
+C {lab_pin.sym} 1540 80 0 0 {name=l237 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 1580 110 0 1 {name=l238 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1580 80 0 1 {name=l239 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 320 0 0 {name=MLGN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 290 0 1 {name=l240 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1540 320 0 0 {name=l241 sig_type=std_logic lab=P1N}
+C {lab_pin.sym} 1580 350 0 1 {name=l242 sig_type=std_logic lab=FN}
+C {lab_pin.sym} 1580 320 0 1 {name=l243 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 440 0 0 {name=MLFN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 410 0 1 {name=l244 sig_type=std_logic lab=FN}
+C {lab_pin.sym} 1540 440 0 0 {name=l245 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1580 470 0 1 {name=l246 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 440 0 1 {name=l247 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 200 0 0 {name=MLOP L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 170 0 1 {name=l248 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1680 200 0 0 {name=l249 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1720 230 0 1 {name=l250 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1720 200 0 1 {name=l251 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 320 0 0 {name=MLON L=0.15 W=0.65 nf=1 mult=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.4462 nrs=0.4462 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 290 0 1 {name=l252 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1680 320 0 0 {name=l253 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1720 350 0 1 {name=l254 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1720 320 0 1 {name=l255 sig_type=std_logic lab=VSS}
+T {minimum devices; the feedback opens while the gate conducts, so the two never fight} 1020 60 0 0 0.2 0.2 {}
+T {output sized as the kit cell's for the four DAC selects, DOUT and YB} 1700 380 0 0 0.2 0.2 {}
+C {capa.sym} 1900 200 0 0 {name=Cw3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1900 170 0 0 {name=l290 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1900 230 0 0 {name=l291 sig_type=std_logic lab=VSS}
+T {est. wire} 1915 190 0 0 0.2 0.2 {}
+C {capa.sym} 2000 200 0 0 {name=Cw4 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2000 170 0 0 {name=l292 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 2000 230 0 0 {name=l293 sig_type=std_logic lab=VSS}
+T {est. wire} 2015 190 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 1360 -200 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1320 -200 0 0 {name=l82 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1400 -200 0 1 {name=l83 sig_type=std_logic lab=YB}

@@ -20,7 +20,8 @@ C {ipin.sym} -1100 -420 0 0 {name=p10 lab=VBNC}
 C {ipin.sym} -1100 -400 0 0 {name=p11 lab=VBN}
 T {FOLDED-CASCODE OTA} -1000 -700 0 0 0.3 0.3 {}
 T {Tail 24 uA. Each folding branch takes 15 uA from the loads and sinks 27 uA, 3 uA of it under CMC.} -1000 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -500 0 0 {name=MT L=2 W=144 nf=18 mult=1 ad=20.88 as=23.2 pd=149.22 ps=165.8 nrd=0.002 nrs=0.002 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Every pfet on VBP is L=4 at one density, 2.2 times the width per current of the bias cell's L=2 mirrors. Mixed lengths would move the branch balance, and so the output CM, with corner.} -1000 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -500 0 0 {name=MT L=4 W=316.8 nf=12 mult=1 ad=45.936 as=53.592 pd=320.28 ps=373.66 nrd=0.0009 nrs=0.0009 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1220 -530 1220 -560 {lab=VDD}
 C {lab_pin.sym} 1220 -560 0 1 {name=l1 lab=VDD}
 N 1220 -470 1220 -440 {lab=TAIL}
@@ -29,8 +30,8 @@ N 1180 -500 1140 -500 {lab=VBP}
 C {lab_pin.sym} 1140 -500 0 0 {name=l3 lab=VBP}
 N 1220 -500 1260 -500 {lab=VDD}
 C {lab_pin.sym} 1260 -500 0 1 {name=l4 lab=VDD}
-T {tail 24 uA, bias pfet density} 1330 -515 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -250 0 0 {name=MIP L=1 W=120 nf=12 mult=1 ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0.0024 nrs=0.0024 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {tail 24 uA, L=4 density} 1330 -515 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -250 0 0 {name=MIP L=2.5 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 920 -280 920 -310 {lab=TAIL}
 C {lab_pin.sym} 920 -310 0 1 {name=l5 lab=TAIL}
 N 920 -220 920 -190 {lab=FN}
@@ -39,8 +40,8 @@ N 880 -250 840 -250 {lab=INP}
 C {lab_pin.sym} 840 -250 0 0 {name=l7 lab=INP}
 N 920 -250 960 -250 {lab=TAIL}
 C {lab_pin.sym} 960 -250 0 1 {name=l8 lab=TAIL}
-T {lvt pair, 120 um2 each, weak inversion. Bulk on the source for headroom} 1030 -265 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -250 0 0 {name=MIN L=1 W=120 nf=12 mult=1 ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0.0024 nrs=0.0024 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt pair, 250 um2 each, most of the offset. Bulk on the source for headroom. A larger or wider pair fails the noise bench's roll-off check, and L=3 slows phase 2} 1030 -265 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -250 0 0 {name=MIN L=2.5 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1520 -280 1520 -310 {lab=TAIL}
 C {lab_pin.sym} 1520 -310 0 1 {name=l9 lab=TAIL}
 N 1520 -220 1520 -190 {lab=FP}
@@ -49,7 +50,7 @@ N 1480 -250 1440 -250 {lab=INN}
 C {lab_pin.sym} 1440 -250 0 0 {name=l11 lab=INN}
 N 1520 -250 1560 -250 {lab=TAIL}
 C {lab_pin.sym} 1560 -250 0 1 {name=l12 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MLP L=2 W=90 nf=10 mult=1 ad=13.05 as=15.66 pd=92.9 ps=111.48 nrd=0.0032 nrs=0.0032 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MLP L=4 W=198 nf=6 mult=1 ad=28.71 as=38.28 pd=199.74 ps=266.32 nrd=0.0015 nrs=0.0015 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 20 -530 20 -560 {lab=VDD}
 C {lab_pin.sym} 20 -560 0 1 {name=l13 lab=VDD}
 N 20 -470 20 -440 {lab=GP}
@@ -58,7 +59,7 @@ N -20 -500 -60 -500 {lab=VBP}
 C {lab_pin.sym} -60 -500 0 0 {name=l15 lab=VBP}
 N 20 -500 60 -500 {lab=VDD}
 C {lab_pin.sym} 60 -500 0 1 {name=l16 lab=VDD}
-T {load 15 uA. Wide, since 0.41 V must hold two saturated devices} 130 -515 0 0 0.18 0.18 {}
+T {load 15 uA, L=4 for matching. Wide, since 0.41 V must hold two saturated devices} 130 -515 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MCPP L=1 W=56 nf=7 mult=1 ad=9.28 as=9.28 pd=66.32 ps=66.32 nrd=0.0052 nrs=0.0052 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 20 -330 20 -360 {lab=GP}
 C {lab_pin.sym} 20 -360 0 1 {name=l17 lab=GP}
@@ -99,7 +100,7 @@ C {lab_pin.sym} 140 400 0 0 {name=l31 lab=CMC}
 N 220 400 260 400 {lab=VSS}
 C {lab_pin.sym} 260 400 0 1 {name=l32 lab=VSS}
 T {CMC part, 3 uA at VBN density. Small, so the CMFB drives little gate} 330 385 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -500 0 0 {name=MLN L=2 W=90 nf=10 mult=1 ad=13.05 as=15.66 pd=92.9 ps=111.48 nrd=0.0032 nrs=0.0032 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -500 0 0 {name=MLN L=4 W=198 nf=6 mult=1 ad=28.71 as=38.28 pd=199.74 ps=266.32 nrd=0.0015 nrs=0.0015 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 2420 -530 2420 -560 {lab=VDD}
 C {lab_pin.sym} 2420 -560 0 1 {name=l33 lab=VDD}
 N 2420 -470 2420 -440 {lab=GN}
@@ -146,7 +147,7 @@ N 2620 400 2660 400 {lab=VSS}
 C {lab_pin.sym} 2660 400 0 1 {name=l52 lab=VSS}
 T {LOCAL BIAS} 3200 -700 0 0 0.22 0.22 {}
 T {VBNC is left unconnected. The sinks need more drain voltage than the shared VBNC gives them, so the cascodes take VBNC1 from MDC.} 3200 -660 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 -500 0 0 {name=MRS L=2 W=24 nf=3 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -500 0 0 {name=MRS L=4 W=52.8 nf=2 mult=1 ad=7.656 as=15.312 pd=53.38 ps=106.76 nrd=0.0055 nrs=0.0055 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 3320 -530 3320 -560 {lab=VDD}
 C {lab_pin.sym} 3320 -560 0 1 {name=l53 lab=VDD}
 N 3320 -470 3320 -440 {lab=VBN1}
@@ -155,7 +156,7 @@ N 3280 -500 3240 -500 {lab=VBP}
 C {lab_pin.sym} 3240 -500 0 0 {name=l55 lab=VBP}
 N 3320 -500 3360 -500 {lab=VDD}
 C {lab_pin.sym} 3360 -500 0 1 {name=l56 lab=VDD}
-T {4 uA} 3430 -515 0 0 0.18 0.18 {}
+T {4 uA, L=4 density} 3430 -515 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 -200 0 0 {name=MDS L=12 W=11 nf=1 mult=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 nrd=0.0264 nrs=0.0264 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 3320 -230 3320 -260 {lab=VBN1}
 C {lab_pin.sym} 3320 -260 0 1 {name=l57 lab=VBN1}
@@ -193,7 +194,7 @@ T {0.59 pF} 830 1090 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 700 0 0 {name=CLP model=cap_mim_m3_1 W=24.3 L=24.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 670 0 0 {name=l71 lab=OUTP}
 C {lab_pin.sym} 800 730 0 0 {name=l72 lab=VSS}
-T {1.2 pF a side. The loads set the phase-2 bandwidth near 7 MHz, which limits the sampled noise. Half of it goes to ground, which keeps the CM kick at each clock edge small} 830 690 0 0 0.18 0.18 {}
+T {1.2 pF a side. The loads set the phase-2 bandwidth near 4 MHz, which limits the sampled noise. Half of it goes to ground, which keeps the CM kick at each clock edge small} 830 690 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 900 0 0 {name=CLN model=cap_mim_m3_1 W=24.3 L=24.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 870 0 0 {name=l73 lab=OUTN}
 C {lab_pin.sym} 800 930 0 0 {name=l74 lab=VSS}

@@ -56,11 +56,13 @@ no redrawing. The P and N halves are mirror images, with P trunks on the
 left and N trunks on the right. The input pair and the folding sinks are
 interdigitated with dummies on one common centroid. Cs1 and Cf1 form one
 common-centroid array of 40 MIM units inside a ring of 30 dummies. The
-summing nodes, the Cs1 top plates, the CMFB's switched nodes and CMC run
-between VSS shield tracks, and clock tracks run next to the device rows. In
-`signoff extract` of the committed layout (capacitance only, 2026-12-23)
-every clock couples less than 0.8 fF onto those nodes and the same onto
-both halves. The cell is 180 x 342 um.
+summing nodes, the Cs1 top plates, the CMFB's switched nodes, CMC and the
+bootstraps' pull nodes run between VSS shield tracks, and every clock and
+reset line runs between VSS shields too, in its tracks and in its own trunk
+columns. In `signoff extract` of the committed layout (capacitance only)
+every clock couples at most 0.84 fF onto those nodes (P2 onto CMC), the same
+onto both halves, and at most 0.7 fF onto another clock. The cell is
+200 x 365 um.
 
 ![int1 layout](doc/tabis_int1_layout.png)
 
@@ -174,10 +176,16 @@ CI run above.
 
 The whole-circuit benches use Gear integration, the KLU solver, a 5 ns
 maximum time step and a charge tolerance of 1e-15 C, without device bypass.
-The kit cells' internal nodes hold about 1 fF, less charge than ngspice's
-default tolerance of 10 fC, and with that default a long step into the P2D
-edge could throw the phase-1 latch into its other state (1 to 3 times in a
-640-clock run, at a 2 ns or a 5 ns step). doc/failures.rst has the cases.
+The kit cells' internal nodes hold about 1 fF (the kit's netlists have no
+junction areas), less charge than ngspice's default tolerance of 10 fC, and
+with that default a long step into a clock edge could throw the phase-1
+latch into its other state. Even at 1e-15 C the kit latch lost its state in
+3 of 30 mismatch samples, so the comparator's phase-1 latch is built of its
+own transistors, with junction areas and wire on its stored nodes. Looser
+options (the default tolerance, a 10 ns step and twice the default
+truncation tolerance) halved the CPU time a clock but let a long step flip
+the whole comparator in one of 12 mismatch samples, so they are not used.
+doc/failures.rst has the cases.
 
 The quarter, mean and tone benches run the sequencer as its RTL in ngspice's
 d_cosim (Icarus), with its outputs driven through kit buffers and its clock
@@ -192,21 +200,24 @@ and the VALID edges. Project rows hold these counts in every run.
 
 - The comparator's lvt nfet pair resolves a 1 mV input only down to an
   input common mode of about 0.55 V at ss_cold. At a 0.4 V common mode the
-  clkgen bench gets 4 of 9 decisions wrong there. In operation the common
-  mode is held at VDD/2 by int2's CMFB.
-- The bootstrap devices see up to 1.06 to 1.15 times VDD for about 0.1 ns
-  at the P1D edges with int1 extracted (2.10 V at ff_hot), 1.016 to 1.035
-  times on the schematic, so the settle bench's stress row is open. In
-  steady state no device sees more than VDD. The boosted nodes also
-  reverse-bias their wells by up to 3.2 V, which has not been checked
-  against the kit's junction limits.
+  clkgen bench gets 5 of 9 decisions wrong there (clean-clone CI run of the
+  previous design). In operation the common mode is held at VDD/2 by int2's
+  CMFB.
+- The bootstrap devices see up to about 1.5 % over VDD for a fraction of a
+  nanosecond, from the P1D drivers' overshoot and the settle bench's input
+  step, so the settle bench's stress row is open (figures in
+  signoff/pending). In steady state no device sees more than VDD. The
+  boosted nodes also reverse-bias their wells by up to 3.2 V, which has not
+  been checked against the kit's junction limits.
 - The supply range reaches 1.98 V, while the kit's 1.8 V device models are
   valid to 1.95 V. The ff_hot corner runs at 1.98 V on those models.
-- In a 30-seed mismatch run of the mean bench at tt (int1 from its
-  schematic), 3 samples lost a decision (DOUT against the decision the DAC
-  used), which moved their corrected means by 0.6 to 1.7 % FS. The cause is
-  not yet found. The other 27 samples lie within -0.23 and +0.25 % FS. The
-  six samples that CI runs kept every decision.
+- The 30-seed mismatch runs (make mismatch) have not been repeated since
+  OTA1 was resized and the phase-1 latch was rebuilt. The earlier run at
+  tt lost decisions in 3 of 30 samples through the kit latch
+  (doc/failures.rst).
+- The settle deck probes int1's bootstrap nodes by their extracted names,
+  so it runs only with int1 simulated from its layout, as both
+  configurations do.
 - Only int1 is drawn. Its settle row is met on the extracted int1 but stays
   open in signoff/tabis_int1.toml until the bias, clock generator and int2
   that the bench also simulates are drawn.
