@@ -136,7 +136,10 @@ on from the plan's.  Cases marked open stand in ``signoff/pending``.
      - The OTA1 redesign lowers the sinks' and loads' gm ratios to the pair
        to 1.2 and 1.1 and enlarges every matched device.  Six samples give
        -0.28 to +0.19 % FS (mean -+ 3 sigma, tt) on the schematic and
-       -0.54 to +0.36 % FS with int1 extracted, so the case stays open.
+       -0.54 to +0.36 % FS with int1 extracted.  The pair then went to
+       250 um² and every pfet on VBP to L=4, which cut int1's offset sigma
+       over 30 seeds from 0.170 to 0.123 % FS, but the CI run's six samples
+       read -0.65 to +0.55 % FS, so the case stays open.
      - The mean row (6 samples).  ``make mismatch`` runs 30 fixed seeds at
        tt and ss_cold outside CI.  At tt (int1 from its schematic) 27 of
        30 samples lie within -0.23 and +0.25 % FS and 3 lost a decision.  At
@@ -201,8 +204,9 @@ on from the plan's.  Cases marked open stand in ``signoff/pending``.
        device fell from 2.08 V to 2.01 V, still 1.6 to 3.5 % over VDD at
        the P1D rise.  In the drawn int1 every clock line and the pull
        nodes run between VSS shields, which took the extracted figure from
-       6.1 % to about 1.5 % over VDD.  The drivers' own overshoot and the
-       bench's input step remain, so the case stays open.
+       6.1 % to 1.2 to 1.9 % over VDD (CI run).  The drivers' own
+       overshoot and the bench's input step remain, so the case stays
+       open.
      - The settle bench prints the worst Vgs, Vgd and Vds of every
        bootstrap device and their ratio to VDD at every corner.
    * - 18

@@ -266,5 +266,8 @@ Layout
   worst device then read 1.024 to 1.036, from int1's PULL node, which rose
   47 to 58 mV above VDD after P1D fell through 6 fF from PGATE and CTOP.
   The PULL tracks are shielded like the summing nodes, which brings the
-  worst device to 1.011 to 1.016 (settle bench, four corners, int1
-  extracted, signoff sim before the CI run).
+  worst device to 1.012 to 1.019 (settle bench, four corners, int1
+  extracted, CI run), now mostly at the bench's input step.
+- The resized OTA1's first tail fingers (39.6 um wide) failed ``LU.3``,
+  the distance from p-diffusion to the nearest n-tap.  Fingers under about
+  28 um keep it.

@@ -36,12 +36,12 @@ DAC select never moves while a phase-2 switch is closed.
 | Cell | Contents | Main sizes |
 |---|---|---|
 | tabis_bias | IBIAS diode, mirror chain, cascode levels, power-down clamps | 20 uA in all, no self-biased loop |
-| tabis_ota1 | folded cascode, pfet_01v8_lvt pair in weak inversion, long fixed sinks with a small CMFB-controlled part, 1.8 pF output load | pair W/L = 120/1, 25 uA tail, 15 uA loads, sinks L = 12 with 3 uA under CMFB control, 61 uA in all |
+| tabis_ota1 | folded cascode, pfet_01v8_lvt pair in weak inversion, long fixed sinks with a small CMFB-controlled part, 1.8 pF output load | pair W/L = 100/2.5 (250 um² each, most of the offset), 24 uA tail, 15 uA loads, every pfet on VBP at L = 4, sinks L = 12 with 3 uA under CMFB control |
 | tabis_cmfb1 | switched-capacitor CMFB | 100 fF sense, 50 fF refresh a side |
 | tabis_sw1 | bootstrapped input switches, DAC, top-plate and reset switches | input lvt nfet 4/0.15, 200 fF boost, discharge cascode gated from the boost capacitor's top |
 | tabis_cap1 | MIM array, unit 125 fF | Cs1 4 units, Cf1 16 units a side |
 | tabis_ota2, tabis_cmfb2, tabis_sw2, tabis_cap2 | second integrator | first-cut OTA at half current; pair kept at 85 um²; 0.3 pF grounded output load a side; Cs2 2, Cd2 1, Cf2 4 units |
-| tabis_comp | StrongARM, NOR latch, phase-1 latch | lvt nfet pair 4/0.15, 6 uA limiter |
+| tabis_comp | StrongARM, NOR latch, phase-1 latch of its own transistors | lvt nfet pair 4/0.15, 6 uA limiter |
 | tabis_clkgen | CLK buffer, clock gate, non-overlap generator, DAC select | poly-RC phase delays of about 4 ns |
 | tabis_seq | release synchroniser, reset and VALID counter | 15 kit cells, 6 flops |
 
@@ -78,85 +78,92 @@ schematics. `make plots` redraws the picture above from the GDS.
 
 All figures come from the clean-clone CI run (`.ci/run`, which calls
 `signoff run` on signoff/tabis.toml and signoff/tabis_int1.toml) of commit
-"OTA1 redesigned for noise and offset, bootstrap edges re-sequenced, real
-bench loads, int1 drawn in Magic and simulated extracted, mismatch and
-crossings targets", 2026-12-23, and are the worst over the corners each row
-covers. Every bench that instantiates tabis_int1 simulates it extracted from
-its layout (capacitance only); every other block, and OTA1 and CMFB1 in the
-noise and stability benches, come from the schematic. signoff words every
-row "on the schematic" while any block of a bench has no layout. Corners are
-tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot
-(1.98 V, 85 C).
+"Own phase-1 latch in the comparator, OTA1 resized for offset, clock lines
+and pull nodes shielded in the int1 layout, lost-state causes traced",
+2026-12-24, and are the worst over the corners each row covers. Every bench
+that instantiates tabis_int1 simulates it extracted from its layout
+(capacitance only); every other block, and OTA1 and CMFB1 in the noise and
+stability benches, come from the schematic. signoff words every row "on the
+schematic" while any block of a bench has no layout. Corners are tt (1.8 V,
+27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V,
+85 C).
 
 | Figure (bench) | Limit | Result | Corner | int1 | Status |
 |---|---|---|---|---|---|
-| int1 settling error (settle) | at most 0.1 % | 0.0495 (0.0352 to 0.0495) % | ff_hot | extracted | met; open in tabis_int1.toml until bias, clkgen and int2 are drawn |
-| corrected mean, quarter-scale DC (quarter) | at least -1, at most 1 % FS | -0.0083 (-0.0083 to -0.0066) % FS | ff_hot | extracted | met |
-| corrected mean under mismatch, mean ± 3 sigma of 6 samples (mean) | at least -1, at most 1 % FS | -0.539 (-0.539 to 0.357) % FS | tt | extracted | met |
-| SINAD, -6 dBFS 2 kHz, sinc3 by 32 (tone) | at least 50 dB | 61.0 dB | tt | extracted | met |
+| int1 settling error (settle) | at most 0.1 % | 0.0545 (0.0323 to 0.0545) % | ff_hot | extracted | met; open in tabis_int1.toml until bias, clkgen and int2 are drawn |
+| corrected mean, quarter-scale DC (quarter) | at least -1, at most 1 % FS | -0.0024 (-0.0024 to -0.0013) % FS | ss_hot | extracted | met |
+| corrected mean under mismatch, mean ± 3 sigma of 6 samples (mean) | at least -1, at most 1 % FS | -0.646 (-0.646 to 0.554) % FS | tt | extracted | met; the ±0.5 % FS aim is missed, in signoff/pending |
+| SINAD, -6 dBFS 2 kHz, sinc3 by 32 (tone) | at least 50 dB | 62.0 dB | tt | extracted | met |
 | data-valid time after PD release (datavalid) | at most 16 us | 8.967 (8.966 to 8.967) us | ss_cold | extracted | met |
-| output common-mode error at VALID (datavalid) | at most 50 mV, project row 25 mV | 4.2 (1.6 to 4.2) mV | ss_hot | extracted | met |
-| the same, each of 6 mismatch samples (datavalid) | project row 25 mV | 15.1 (7.0 to 15.1) mV | tt | extracted | met |
-| power-down current, CLK running (pd) | at most 1 uA | 0.297 uA | ff_hot | extracted | met |
+| output common-mode error at VALID (datavalid) | at most 50 mV, project row 25 mV | 9.2 (6.3 to 9.2) mV | ss_cold | extracted | met |
+| the same, each of 6 mismatch samples (datavalid) | project row 25 mV | 13.4 (4.0 to 13.4) mV | tt | extracted | met |
+| power-down current, CLK running (pd) | at most 1 uA | 0.352 uA | ff_hot | extracted | met |
 | power-down current at tt (pd) | at most 1 uA | 0.061 uA | tt | extracted | met |
-| active supply current (active) | at most 400 uA | 106.9 uA | tt | extracted | met |
-| int1 phase margin (stability) | at least 60 deg | 84.6 (84.6 to 86.1) deg | ff_hot | schematic | met |
-| int1 phase-1 hold loop phase margin (stability) | project row 60 deg | 83.0 (83.0 to 84.5) deg | ff_hot | schematic | met |
+| active supply current (active) | at most 400 uA | 102.2 uA | tt | extracted | met |
+| int1 phase margin (stability) | at least 60 deg | 85.0 (85.0 to 86.0) deg | ff_hot | schematic | met |
+| int1 phase-1 hold loop phase margin (stability) | project row 60 deg | 84.1 (84.1 to 85.0) deg | ff_hot | schematic | met |
 | int2 phase margin (stability) | at least 60 deg | 85.2 (85.2 to 87.2) deg | ff_hot | schematic | met |
-| int1 CMFB phase margin (stability) | at least 45 deg | 86.6 (86.6 to 87.6) deg | ss_cold | schematic | met |
+| int1 CMFB phase margin (stability) | at least 45 deg | 87.1 (87.1 to 87.7) deg | ss_cold | schematic | met |
 | int2 CMFB phase margin (stability) | at least 45 deg | 85.2 (85.2 to 85.6) deg | ss_cold | schematic | met |
-| OTA1 in-band noise at the input, estimate from .noise (noise) | project row 15 uV rms | 13.2 (10.6 to 13.2) uV rms | ff_hot | schematic | met |
-| DAC selects off to the next decision (clkgen) | project row 0 ns | 11.9 (11.9 to 34.6) ns | ff_hot | extracted | met |
-| bootstrap device voltage over VDD (settle) | project row 1.0 | 1.149 (1.061 to 1.149) | ss_cold | extracted | missed, in signoff/pending |
+| OTA1 in-band noise at the input, estimate from .noise (noise) | project row 15 uV rms | 13.9 (11.1 to 13.9) uV rms | ff_hot | schematic | met |
+| DAC selects off to the next decision (clkgen) | project row 0 ns | 11.4 (11.4 to 34.4) ns | ff_hot | extracted | met |
+| bootstrap device voltage over VDD (settle) | project row 1.0 | 1.019 (1.012 to 1.019) | ss_hot | extracted | missed, in signoff/pending |
 | DOUT against the DAC's decision, lost or extra GCLK pulses (quarter, mean, tone, datavalid) | 0 | 0 in every run | all | extracted | met |
 | VALID edges (quarter, mean, tone, datavalid) | exactly 1 | 1 in every run | all | extracted | met |
 
 Rows not listed stand in signoff/pending: the peak SNDR and the model
 agreement (the real-number model is not built yet), and the sequencer's
 bench, reset test and flow. The power-down current at ff_hot rose from
-0.088 uA to 0.297 uA with this commit, which made the bootstraps' precharge
-pfet short (L = 0.5 to 0.15 um) and redesigned OTA1; the two causes have not
-been separated.
+0.088 uA to 0.297 uA in the commit that redesigned OTA1 and shortened the
+bootstraps' precharge pfet, and to 0.352 uA with the larger OTA1 of this
+commit; the causes have not been separated.
+
+The six mismatch samples read +0.193, -0.200, -0.343, +0.124, -0.003 and
+-0.046 % FS, a sigma of 0.20 % FS. Six samples bound sigma only loosely:
+30 seeds of int1 alone at tt (kit mismatch models, schematic, zero input)
+give an offset sigma of 0.123 % FS for the same design, against 0.170 % FS
+before OTA1 was resized.
 
 The pd bench integrates the supply current over the simulator's own time
 points. It also prints the currents drawn in power-down from the references,
 VCM and the inputs, all below 0.001 uA at ff_hot.
 
 The int1 settling error is almost all static, against the ideal full-scale
-step (about 0.035 to 0.05 %, from OTA1's 67 to 68 dB loop gain); its
-dynamic part stays below 0.003 % in the same runs.
+step (0.032 to 0.054 % in the CI run, from OTA1's finite loop gain). Its
+dynamic part is at most 0.013 % in the same runs, up from 0.003 % before
+OTA1's longer pair and loads lowered its unity-gain frequency.
 
-Outside CI, on 2026-12-23:
+Outside CI, on 2026-12-23, all on the previous design (the OTA1 of the
+noise redesign, the kit's phase-1 latch and the unshielded clock lines):
 
 - `make crossings` ran the settle, stability, clkgen, noise, datavalid and
   pd benches at seven crossings of the supply, temperature and RC ranges
   (doc/crossings.md, generated). Every row holds there except the bootstrap
   stress row (up to 1.156 times VDD at ss with low RC, -40 C).
 - `make mismatch MISMATCH_CORNERS=tt MISMATCH_FLAGS=--schematic` (30 seeds
-  at tt, int1 from its schematic, before the layout was final) gave a mean
-  of +0.031 % FS and sigma 0.39 % FS, mean ± 3 sigma -1.13 to +1.19 % FS,
-  because samples 21, 23 and 26 lost a decision. The other 27 samples lie
+  at tt, int1 from its schematic) gave a mean of +0.031 % FS and sigma
+  0.39 % FS, mean ± 3 sigma -1.13 to +1.19 % FS, because samples 21, 23
+  and 26 lost a decision through the kit latch. The other 27 samples lie
   within -0.23 and +0.25 % FS.
 - `make mismatch MISMATCH_CORNERS=ss_cold` (30 seeds at ss_cold, int1
-  extracted, the committed design) gave a mean of +0.019 % FS and sigma
-  0.174 % FS (95 % upper bound 0.234), mean ± 3 sigma -0.50 to +0.54 % FS,
-  samples -0.26 to +0.33 % FS, and no sample lost a decision.
+  extracted) gave a mean of +0.019 % FS and sigma 0.174 % FS (95 % upper
+  bound 0.234), mean ± 3 sigma -0.50 to +0.54 % FS, samples -0.26 to
+  +0.33 % FS, and no sample lost a decision.
+
+Neither target has been run again on the design of the CI run above.
 
 ### Run time
 
-The clean-clone CI run above took 2,752 s (46 minutes) on this 8-core
-machine and 241 CPU-minutes in all, over the 30-minute and 180 CPU-minute
-aims. With every core busy the whole circuit takes 2.8 to 3.1 CPU-s per
-clock in the quarter and mean benches and 3.5 to 5.7 in the datavalid
+The clean-clone CI run above took 2,247 s (37 minutes) on this 8-core
+machine and 190 CPU-minutes in all, over the 30-minute and 180 CPU-minute
+aims. With every core busy the whole circuit takes 2.1 to 2.5 CPU-s per
+clock in the quarter and mean benches and 3.0 to 4.3 in the datavalid
 bench, which simulates the sequencer's kit cells. The 640-clock tone run
-took 29 minutes at 2.6 CPU-s per clock and began 15 minutes into the run,
+took 24 minutes at 2.2 CPU-s per clock, over the 15-minute aim, and began
 after the command benches and the mean bench's mismatch samples, so it
-sets the run's length. A 2-core machine would need about two hours. Magic
-extracts each finger as a transistor of its own, which made the whole
-circuit 1.75 times slower than with the schematic int1; the benches read
-the extraction with each transistor's fingers merged into one multi-finger
-device, 1.2 times the schematic's cost. The CPU figure stands in
-signoff/pending.
+sets the run's length. Magic extracts each finger as a transistor of its
+own; the benches read the extraction with each transistor's fingers merged
+into one multi-finger device. The CPU figure stands in signoff/pending.
 
 ### Noise estimates
 
@@ -167,9 +174,9 @@ CI run above.
 
 | Figure (uV rms, 16 Hz to 4 kHz) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| OTA1 flicker | 8.1 | 7.6 | 8.2 | 8.3 |
-| OTA1 sampled thermal | 8.7 | 7.1 | 8.9 | 10.0 |
-| OTA1 in-band total | 12.0 | 10.6 | 12.3 | 13.2 |
+| OTA1 flicker | 8.9 | 8.2 | 8.8 | 9.4 |
+| OTA1 sampled thermal | 8.7 | 7.2 | 9.0 | 9.9 |
+| OTA1 in-band total | 12.7 | 11.1 | 12.9 | 13.9 |
 | OTA2, at the modulator input | 2.2 | 1.9 | 2.2 | 2.4 |
 
 ### Simulation set-up
@@ -200,10 +207,9 @@ and the VALID edges. Project rows hold these counts in every run.
 
 - The comparator's lvt nfet pair resolves a 1 mV input only down to an
   input common mode of about 0.55 V at ss_cold. At a 0.4 V common mode the
-  clkgen bench gets 5 of 9 decisions wrong there (clean-clone CI run of the
-  previous design). In operation the common mode is held at VDD/2 by int2's
-  CMFB.
-- The bootstrap devices see up to about 1.5 % over VDD for a fraction of a
+  clkgen bench gets 5 of 9 decisions wrong there (CI run). In operation the
+  common mode is held at VDD/2 by int2's CMFB.
+- The bootstrap devices see up to 1.9 % over VDD for a fraction of a
   nanosecond, from the P1D drivers' overshoot and the settle bench's input
   step, so the settle bench's stress row is open (figures in
   signoff/pending). In steady state no device sees more than VDD. The
