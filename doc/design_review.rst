@@ -138,13 +138,13 @@ on from the plan's.  Cases marked open stand in ``signoff/pending``.
        -0.28 to +0.19 % FS (mean -+ 3 sigma, tt) on the schematic and
        -0.54 to +0.36 % FS with int1 extracted.  The pair then went to
        250 um² and every pfet on VBP to L=4, which cut int1's offset sigma
-       over 30 seeds from 0.170 to 0.123 % FS, but the CI run's six samples
-       read -0.65 to +0.55 % FS, so the case stays open.
+       over 30 seeds from 0.170 to 0.123 % FS.  ``make mismatch`` at tt
+       then gave -0.41 to +0.36 % FS over 30 seeds with no decision lost,
+       but the CI run's six samples read -0.65 to +0.55 % FS, so the case
+       stays open.
      - The mean row (6 samples).  ``make mismatch`` runs 30 fixed seeds at
-       tt and ss_cold outside CI.  At tt (int1 from its schematic) 27 of
-       30 samples lie within -0.23 and +0.25 % FS and 3 lost a decision.  At
-       ss_cold (int1 extracted) mean -+ 3 sigma is -0.50 to +0.54 % FS with
-       no decision lost, so the case stays open.
+       tt and ss_cold outside CI.  On the previous OTA1, ss_cold gave -0.50
+       to +0.54 % FS; on this one, tt gives -0.41 to +0.36 % FS (README).
    * - 12
      - No bench checked that DOUT is the decision the DAC used.  One
        disagreement in a 256-clock window moves the corrected mean by
@@ -166,7 +166,8 @@ on from the plan's.  Cases marked open stand in ``signoff/pending``.
        the phase-1 latch, which still flipped in 3 of 30 mismatch samples.
        The latch is now built of the comparator's own transistors, with
        junction areas and wire on its stored nodes.  Every whole-circuit
-       deck keeps ``chgtol=1e-15`` and the 5 ns step.
+       deck keeps ``chgtol=1e-15`` and the 5 ns step.  30 seeds at tt kept
+       every decision after the change.
      - The counts of case 12 in every whole-circuit run.
    * - 14
      - The supply-current average resampled the branch current on a grid

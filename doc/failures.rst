@@ -186,7 +186,8 @@ Benches
   netlist has no junction areas, so its stored node is too small for the
   step control even at ``chgtol=1e-15``.  The phase-1 latch is now built of
   the comparator's own transistors, with their junction areas and 1 fF of
-  wire on each stored node.
+  wire on each stored node.  The 30-seed run at tt on the same options
+  (``make mismatch MISMATCH_CORNERS=tt``) then kept every decision.
 - With that latch the quarter, mean and tone decks were tried at the
   default charge tolerance, a 10 ns maximum step and ``xtrtol=14``.  On 24
   clocks of the mean deck at tt the Newton iterations fell from 59,200 to

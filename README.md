@@ -150,7 +150,11 @@ noise redesign, the kit's phase-1 latch and the unshielded clock lines):
   bound 0.234), mean ± 3 sigma -0.50 to +0.54 % FS, samples -0.26 to
   +0.33 % FS, and no sample lost a decision.
 
-Neither target has been run again on the design of the CI run above.
+On the design of the CI run above, `make mismatch MISMATCH_CORNERS=tt`
+(30 seeds at tt, int1 extracted, 2026-12-24) gave a mean of -0.023 % FS and
+sigma 0.129 % FS (95 % upper bound 0.173), mean ± 3 sigma -0.41 to
++0.36 % FS, samples -0.34 to +0.19 % FS, and no sample lost a decision.
+The 30-seed run at ss_cold has not been repeated on this design.
 
 ### Run time
 
@@ -217,10 +221,8 @@ and the VALID edges. Project rows hold these counts in every run.
   been checked against the kit's junction limits.
 - The supply range reaches 1.98 V, while the kit's 1.8 V device models are
   valid to 1.95 V. The ff_hot corner runs at 1.98 V on those models.
-- The 30-seed mismatch runs (make mismatch) have not been repeated since
-  OTA1 was resized and the phase-1 latch was rebuilt. The earlier run at
-  tt lost decisions in 3 of 30 samples through the kit latch
-  (doc/failures.rst).
+- The 30-seed mismatch run at ss_cold (make mismatch) has not been repeated
+  since OTA1 was resized and the phase-1 latch was rebuilt.
 - The settle deck probes int1's bootstrap nodes by their extracted names,
   so it runs only with int1 simulated from its layout, as both
   configurations do.
