@@ -120,7 +120,7 @@ T {OA falls first when INP > INN, so Q = 1} 700 -110 0 0 0.2 0.2 {}
 T {PHASE-1 LATCH} 1020 -330 0 0 0.3 0.3 {}
 T {transparent in P1 only, so Y never moves while P2D is high} 1020 -250 0 0 0.2 0.2 {}
 T {own transistors in place of a kit latch: the kit netlist has no junction areas, so its} 1020 -230 0 0 0.2 0.2 {}
-T {storage node holds under 1 fF and a long time step into the P2D edge could flip it} 1020 -210 0 0 0.2 0.2 {}
+T {storage node holds under 1 fF and a long time step into a clock edge could flip it} 1020 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=MLIP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 1 {name=l200 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 200 0 0 {name=l201 sig_type=std_logic lab=P1}

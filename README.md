@@ -62,7 +62,7 @@ reset line runs between VSS shields too, in its tracks and in its own trunk
 columns. In `signoff extract` of the committed layout (capacitance only)
 every clock couples at most 0.84 fF onto those nodes (P2 onto CMC), the same
 onto both halves, and at most 0.7 fF onto another clock. The cell is
-200 x 365 um.
+216 x 405 um.
 
 ![int1 layout](doc/tabis_int1_layout.png)
 
