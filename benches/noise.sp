@@ -120,10 +120,12 @@ end
 * NOISE RUNS
 * Each output is the differential top plate of the integrator's sampling capacitor, whose charge
 * the switch takes with it at the end of phase 2. The last field asks for every device's part.
-noise v(t1p,t1n) vt1 dec 20 1 10g 1
+* The sweeps end at 100 GHz: the pair's body resistors feed noise through its gate-to-body
+* capacitance that stays nearly flat to 10 GHz, and the spectrum must roll off inside the data.
+noise v(t1p,t1n) vt1 dec 20 1 100g 1
 setplot noise1
 wrdata noise_ota1.txt all
-noise v(t2p,t2n) vt2 dec 20 1 10g 1
+noise v(t2p,t2n) vt2 dec 20 1 100g 1
 setplot noise3
 wrdata noise_ota2.txt all
 noise v(rprobe) iprobe dec 5 10 1meg 1

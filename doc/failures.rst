@@ -53,6 +53,19 @@ Amplifiers and bias
   Transient checks use a 1 Gohm closure; the AC bench keeps the inductor.
 - OTA2's input pair was first drawn at half width (42.5 um² a device).  It is
   85 um² as in OTA1, for the lvt's larger mismatch.
+- The noise bench's roll-off check stopped every OTA1 pair wider than about
+  130 um (schematic, noise bench): its sweeps ended at 10 GHz, where the
+  pair's body-resistor noise, coupled through its gate-to-body capacitance,
+  was still nearly flat, and the tail estimated above the data passed 1 %
+  of the total (0.99 % at W=120, 1.21 % at W=140).  The sweeps now end at
+  100 GHz, where that noise has fallen 20 times; the tail is 0.05 %, and the
+  figures of the 250 um² pair are unchanged to three digits.
+- With the pair at 500 um², the CMFB-controlled part was also made L=4
+  (W=18, at the width that keeps the output common mode) to cut its
+  mismatch and flicker.  Its gate halved int1's common-mode loop (2.65 to
+  1.34 MHz, stability bench, tt) and left OTA1's output common mode 27 mV
+  from VDD/2 at VALID in one of six mismatch samples at tt (datavalid
+  bench), over the 25 mV row.  The part stays at L=2.
 
 Switches
 --------

@@ -31,7 +31,7 @@ C {lab_pin.sym} 1140 -500 0 0 {name=l3 lab=VBP}
 N 1220 -500 1260 -500 {lab=VDD}
 C {lab_pin.sym} 1260 -500 0 1 {name=l4 lab=VDD}
 T {tail 24 uA, L=4 density} 1330 -515 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -250 0 0 {name=MIP L=2.5 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -250 0 0 {name=MIP L=2.5 W=200 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0.0014 nrs=0.0014 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 920 -280 920 -310 {lab=TAIL}
 C {lab_pin.sym} 920 -310 0 1 {name=l5 lab=TAIL}
 N 920 -220 920 -190 {lab=FN}
@@ -40,8 +40,8 @@ N 880 -250 840 -250 {lab=INP}
 C {lab_pin.sym} 840 -250 0 0 {name=l7 lab=INP}
 N 920 -250 960 -250 {lab=TAIL}
 C {lab_pin.sym} 960 -250 0 1 {name=l8 lab=TAIL}
-T {lvt pair, 250 um2 each, most of the offset. Bulk on the source for headroom. A larger or wider pair fails the noise bench's roll-off check, and L=3 slows phase 2} 1030 -265 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -250 0 0 {name=MIN L=2.5 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt pair, 500 um2 each, most of the offset. Bulk on the source for headroom. Its gate adds to the summing node, so a larger pair lowers the feedback factor and slows phase 2, as L=3 does} 1030 -265 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -250 0 0 {name=MIN L=2.5 W=200 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0.0014 nrs=0.0014 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1520 -280 1520 -310 {lab=TAIL}
 C {lab_pin.sym} 1520 -310 0 1 {name=l9 lab=TAIL}
 N 1520 -220 1520 -190 {lab=FP}
@@ -99,7 +99,7 @@ N 180 400 140 400 {lab=CMC}
 C {lab_pin.sym} 140 400 0 0 {name=l31 lab=CMC}
 N 220 400 260 400 {lab=VSS}
 C {lab_pin.sym} 260 400 0 1 {name=l32 lab=VSS}
-T {CMC part, 3 uA at VBN density. Small, so the CMFB drives little gate} 330 385 0 0 0.18 0.18 {}
+T {CMC part, 3 uA at VBN density. Small, so the CMFB drives little gate; at L=4 its gate halved the CM loop bandwidth} 330 385 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -500 0 0 {name=MLN L=4 W=198 nf=6 mult=1 ad=28.71 as=38.28 pd=199.74 ps=266.32 nrd=0.0015 nrs=0.0015 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 2420 -530 2420 -560 {lab=VDD}
 C {lab_pin.sym} 2420 -560 0 1 {name=l33 lab=VDD}
