@@ -1,5 +1,8 @@
 * TABIS stability: loop gains of both integrators in phase 2 and of int1 holding in phase 1
-.option num_threads=1
+* rshunt puts 10 Tohm from every node to ground. Without it the operating point failed at ff,
+* 1.98 V and -40 C (singular matrix after gmin and source stepping). Beside the summing nodes'
+* picofarads it acts below 0.1 Hz, and the DC closure's inductors short it at DC.
+.option num_threads=1 rshunt=1e13
 * int1's blocks alone, simulated from their schematics (estimated wire loads included)
 .include build/spice/tabis_ota1.spice
 .include build/spice/tabis_cmfb1.spice

@@ -138,13 +138,14 @@ on from the plan's.  Cases marked open stand in ``signoff/pending``.
        -0.28 to +0.19 % FS (mean -+ 3 sigma, tt) on the schematic and
        -0.54 to +0.36 % FS with int1 extracted.  The pair then went to
        250 um² and every pfet on VBP to L=4, which cut int1's offset sigma
-       over 30 seeds from 0.170 to 0.123 % FS.  ``make mismatch`` at tt
-       then gave -0.41 to +0.36 % FS over 30 seeds with no decision lost,
-       but the CI run's six samples read -0.65 to +0.55 % FS, so the case
-       stays open.
+       over 30 seeds from 0.170 to 0.123 % FS, and then to 500 um² once the
+       noise bench's sweeps reached 100 GHz (0.094 % FS at tt and 0.095 at
+       ss_cold, int1 alone, 30 seeds), which also lowered OTA1's in-band
+       noise.  The CI run's six samples read -0.19 to +0.29 % FS, and
+       ``make mismatch`` gives -0.23 to +0.23 % FS (mean -+ 3 sigma, 30
+       seeds) at tt and at ss_cold with no decision lost.
      - The mean row (6 samples).  ``make mismatch`` runs 30 fixed seeds at
-       tt and ss_cold outside CI.  On the previous OTA1, ss_cold gave -0.50
-       to +0.54 % FS; on this one, tt gives -0.41 to +0.36 % FS (README).
+       tt and ss_cold outside CI (README).
    * - 12
      - No bench checked that DOUT is the decision the DAC used.  One
        disagreement in a 256-clock window moves the corrected mean by

@@ -27,7 +27,8 @@ Amplifiers and bias
 - ``quit N`` returns 0 in batch mode.  A bad operating point now leaves the
   margins unprinted and raises an error instead.
 - The bench's tail replica kept an old size after the tail was resized.  It
-  is derived from the OTA's sizes again.
+  is a copy of the tail's size, and tests/test_bench_replicas.py checks it
+  against the schematic.
 - OTA1's in-band noise was 30 to 38 uV rms (noise bench, estimate from
   ``.noise``), mostly flicker and thermal noise of the folding sinks, whose gm
   was 3.6 times the pair's.  The pair now runs in weak inversion (gm/Id near
@@ -57,9 +58,10 @@ Amplifiers and bias
   130 um (schematic, noise bench): its sweeps ended at 10 GHz, where the
   pair's body-resistor noise, coupled through its gate-to-body capacitance,
   was still nearly flat, and the tail estimated above the data passed 1 %
-  of the total (0.99 % at W=120, 1.21 % at W=140).  The sweeps now end at
-  100 GHz, where that noise has fallen 20 times; the tail is 0.05 %, and the
-  figures of the 250 um² pair are unchanged to three digits.
+  of the total (0.99 % at W=120 and 1.21 % at W=140, L=3, ss_cold).  The
+  sweeps now end at 100 GHz, where that noise has fallen 20 times; the tail
+  is 0.05 %, and the figures of the 250 um² pair are unchanged to three
+  digits.
 - With the pair at 500 um², the CMFB-controlled part was also made L=4
   (W=18, at the width that keeps the output common mode) to cut its
   mismatch and flicker.  Its gate halved int1's common-mode loop (2.65 to
@@ -167,6 +169,12 @@ Comparator, clock generator and sequencer
 Benches
 -------
 
+- At the ff, 1.98 V, -40 C crossings the stability bench's operating point
+  failed (singular matrix at a CMFB1 node after gmin and source stepping),
+  with the 250 um² pair as with the 500 um² one; it converged at -30 C.
+  The deck now puts 10 Tohm from every node to ground (``rshunt``), which
+  leaves the four corners' phase margins unchanged to 0.001 degree.  KLU
+  also solved it but lost the AC measures at ss_hot and ff_hot.
 - The stability bench's operating point did not converge once the real
   switch cells replaced kit devices held on (gmin and source stepping both
   failed).  ``.nodeset`` hints at the expected summing-node and output
@@ -210,12 +218,12 @@ Benches
   at the old options.  In a 30-seed run at tt, stopped after 12 samples,
   sample 10 lost a decision at clock 5: in one 0.32 ns step just after a
   0.4 ns step across the P1D fall, the StrongARM's outputs, the NOR latch
-  and the phase-1 latch all changed state, with the comparator's inputs moving smoothly
-  and the phase-1 latch closed.  That is a Newton solution landing in the
-  other state of the whole chain, so the decks keep ``chgtol=1e-15``, the
-  5 ns step and the default truncation tolerance.  Device bypass cut a
-  further 10 % and was not tried in long runs, because it once flipped a
-  flop.
+  and the phase-1 latch all changed state, with the comparator's inputs
+  moving smoothly and the phase-1 latch closed.  That is a Newton solution
+  landing in the other state of the whole chain, so the decks keep
+  ``chgtol=1e-15``, the 5 ns step and the default truncation tolerance.
+  Device bypass cut a further 10 % and was not tried in long runs,
+  because it once flipped a flop.
 - The supply-current average resampled the branch current on a uniform
   grid whose step divided the clock period, so every clock was read at
   the same phases and the edge spikes were missed or overweighted (43 nA

@@ -36,7 +36,7 @@ DAC select never moves while a phase-2 switch is closed.
 | Cell | Contents | Main sizes |
 |---|---|---|
 | tabis_bias | IBIAS diode, mirror chain, cascode levels, power-down clamps | 20 uA in all, no self-biased loop |
-| tabis_ota1 | folded cascode, pfet_01v8_lvt pair in weak inversion, long fixed sinks with a small CMFB-controlled part, 1.8 pF output load | pair W/L = 100/2.5 (250 um² each, most of the offset), 24 uA tail, 15 uA loads, every pfet on VBP at L = 4, sinks L = 12 with 3 uA under CMFB control |
+| tabis_ota1 | folded cascode, pfet_01v8_lvt pair in weak inversion, long fixed sinks with a small CMFB-controlled part, 1.8 pF output load | pair W/L = 200/2.5 (500 um² each, most of the offset), 24 uA tail, 15 uA loads, every pfet on VBP at L = 4, sinks L = 12 with 3 uA under CMFB control |
 | tabis_cmfb1 | switched-capacitor CMFB | 100 fF sense, 50 fF refresh a side |
 | tabis_sw1 | bootstrapped input switches, DAC, top-plate and reset switches | input lvt nfet 4/0.15, 200 fF boost, discharge cascode gated from the boost capacitor's top |
 | tabis_cap1 | MIM array, unit 125 fF | Cs1 4 units, Cf1 16 units a side |
@@ -60,9 +60,9 @@ summing nodes, the Cs1 top plates, the CMFB's switched nodes, CMC and the
 bootstraps' pull nodes run between VSS shield tracks, and every clock and
 reset line runs between VSS shields too, in its tracks and in its own trunk
 columns. In `signoff extract` of the committed layout (capacitance only)
-every clock couples at most 0.84 fF onto those nodes (P2 onto CMC), the same
-onto both halves, and at most 0.7 fF onto another clock. The cell is
-216 x 405 um.
+every clock couples at most 0.85 fF onto those nodes (P1DB onto the pull
+nodes, P2 0.84 fF onto CMC), the same onto both halves, and at most 0.7 fF
+onto another clock. The cell is 237 x 405 um.
 
 ![int1 layout](doc/tabis_int1_layout.png)
 
@@ -115,8 +115,10 @@ Rows not listed stand in signoff/pending: the peak SNDR and the model
 agreement (the real-number model is not built yet), and the sequencer's
 bench, reset test and flow. The power-down current at ff_hot rose from
 0.088 uA to 0.297 uA in the commit that redesigned OTA1 and shortened the
-bootstraps' precharge pfet, and to 0.352 uA with the larger OTA1 of this
-commit; the causes have not been separated.
+bootstraps' precharge pfet, and to 0.352 uA with the comparator's own
+phase-1 latch: the pd bench at ff_hot on the design before that latch reads
+0.297 uA, and 0.352 uA with only tabis_comp replaced by the new one, while
+the resized OTA1 alone leaves it at 0.297 uA (2026-12-24, int1 extracted).
 
 The six mismatch samples read +0.193, -0.200, -0.343, +0.124, -0.003 and
 -0.046 % FS, a sigma of 0.20 % FS. Six samples bound sigma only loosely:
@@ -133,28 +135,22 @@ step (0.032 to 0.054 % in the CI run, from OTA1's finite loop gain). Its
 dynamic part is at most 0.013 % in the same runs, up from 0.003 % before
 OTA1's longer pair and loads lowered its unity-gain frequency.
 
-Outside CI, on 2026-12-23, all on the previous design (the OTA1 of the
-noise redesign, the kit's phase-1 latch and the unshielded clock lines):
+Outside CI, on 2026-12-24, on the design of the CI run above:
 
 - `make crossings` ran the settle, stability, clkgen, noise, datavalid and
   pd benches at seven crossings of the supply, temperature and RC ranges
-  (doc/crossings.md, generated). Every row holds there except the bootstrap
-  stress row (up to 1.156 times VDD at ss with low RC, -40 C).
-- `make mismatch MISMATCH_CORNERS=tt MISMATCH_FLAGS=--schematic` (30 seeds
-  at tt, int1 from its schematic) gave a mean of +0.031 % FS and sigma
-  0.39 % FS, mean ± 3 sigma -1.13 to +1.19 % FS, because samples 21, 23
-  and 26 lost a decision through the kit latch. The other 27 samples lie
-  within -0.23 and +0.25 % FS.
-- `make mismatch MISMATCH_CORNERS=ss_cold` (30 seeds at ss_cold, int1
-  extracted) gave a mean of +0.019 % FS and sigma 0.174 % FS (95 % upper
-  bound 0.234), mean ± 3 sigma -0.50 to +0.54 % FS, samples -0.26 to
-  +0.33 % FS, and no sample lost a decision.
-
-On the design of the CI run above, `make mismatch MISMATCH_CORNERS=tt`
-(30 seeds at tt, int1 extracted, 2026-12-24) gave a mean of -0.023 % FS and
-sigma 0.129 % FS (95 % upper bound 0.173), mean ± 3 sigma -0.41 to
-+0.36 % FS, samples -0.34 to +0.19 % FS, and no sample lost a decision.
-The 30-seed run at ss_cold has not been repeated on this design.
+  (doc/crossings.md, generated; int1 extracted). Every row holds there
+  except the bootstrap stress row (up to 1.021 times VDD at ss with low RC,
+  85 C). The DAC-select margin is smallest at ff, 1.98 V, -40 C: 2.6 ns.
+  The first run stopped at those two ff, -40 C crossings on the stability
+  bench's operating point (doc/failures.rst); the table is from the rerun.
+- `make mismatch` (30 seeds at tt and at ss_cold, int1 extracted, 116
+  minutes on 8 cores) gave at tt a mean of -0.002 % FS and sigma 0.078 %
+  FS (95 % upper bound 0.104), mean ± 3 sigma -0.23 to +0.23 % FS, samples
+  -0.17 to +0.15 % FS; at ss_cold a mean of -0.002 % FS and sigma 0.077 %
+  FS (95 % upper bound 0.104), mean ± 3 sigma -0.23 to +0.23 % FS, samples
+  -0.16 to +0.15 % FS. No sample lost a decision. The design before the
+  pair went to 500 um² gave sigma 0.129 % FS over the same 30 seeds at tt.
 
 ### Run time
 
