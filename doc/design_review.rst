@@ -123,7 +123,8 @@ on from the plan's.  Cases marked open stand in ``signoff/pending``.
      - OTA1 redesigned: the pair in weak inversion (120/1), long fixed-bias
        sinks (L=12) with a small CMFB-controlled part, and a 1.8 pF output
        load that sets the phase-2 bandwidth near 7 MHz.  10.6 to 13.2 uV rms
-       in band, 61 uA.
+       in band, 61 uA; 9.7 to 11.7 uV rms with the 500 um² pair of case 11
+       (CI run).
      - The noise bench prints OTA1's and OTA2's in-band noise at every
        corner, flicker, white and sampled thermal apart, as estimates from
        ``.noise``; the ``ota1_inband_noise`` row holds OTA1 at 15 uV.

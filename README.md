@@ -78,9 +78,8 @@ schematics. `make plots` redraws the picture above from the GDS.
 
 All figures come from the clean-clone CI run (`.ci/run`, which calls
 `signoff run` on signoff/tabis.toml and signoff/tabis_int1.toml) of commit
-"Own phase-1 latch in the comparator, OTA1 resized for offset, clock lines
-and pull nodes shielded in the int1 layout, lost-state causes traced",
-2026-12-24, and are the worst over the corners each row covers. Every bench
+"30-seed mismatch at tt and ss_cold and the crossings rerun on the 500 um2
+pair; stability deck converges at ff -40 C; tail replica test", 2026-12-24, and are the worst over the corners each row covers. Every bench
 that instantiates tabis_int1 simulates it extracted from its layout
 (capacitance only); every other block, and OTA1 and CMFB1 in the noise and
 stability benches, come from the schematic. signoff words every row "on the
@@ -90,24 +89,24 @@ schematic" while any block of a bench has no layout. Corners are tt (1.8 V,
 
 | Figure (bench) | Limit | Result | Corner | int1 | Status |
 |---|---|---|---|---|---|
-| int1 settling error (settle) | at most 0.1 % | 0.0545 (0.0323 to 0.0545) % | ff_hot | extracted | met; open in tabis_int1.toml until bias, clkgen and int2 are drawn |
-| corrected mean, quarter-scale DC (quarter) | at least -1, at most 1 % FS | -0.0024 (-0.0024 to -0.0013) % FS | ss_hot | extracted | met |
-| corrected mean under mismatch, mean ± 3 sigma of 6 samples (mean) | at least -1, at most 1 % FS | -0.646 (-0.646 to 0.554) % FS | tt | extracted | met; the ±0.5 % FS aim is missed, in signoff/pending |
-| SINAD, -6 dBFS 2 kHz, sinc3 by 32 (tone) | at least 50 dB | 62.0 dB | tt | extracted | met |
+| int1 settling error (settle) | at most 0.1 % | 0.0609 (0.0365 to 0.0609) % | ff_hot | extracted | met; open in tabis_int1.toml until bias, clkgen and int2 are drawn |
+| corrected mean, quarter-scale DC (quarter) | at least -1, at most 1 % FS | -0.0025 (-0.0025 to -0.0021) % FS | ff_hot | extracted | met |
+| corrected mean under mismatch, mean ± 3 sigma of 6 samples (mean) | at least -1, at most 1 % FS | 0.287 (-0.186 to 0.287) % FS | tt | extracted | met, inside the ±0.5 % FS aim |
+| SINAD, -6 dBFS 2 kHz, sinc3 by 32 (tone) | at least 50 dB | 59.9 dB | tt | extracted | met |
 | data-valid time after PD release (datavalid) | at most 16 us | 8.967 (8.966 to 8.967) us | ss_cold | extracted | met |
-| output common-mode error at VALID (datavalid) | at most 50 mV, project row 25 mV | 9.2 (6.3 to 9.2) mV | ss_cold | extracted | met |
-| the same, each of 6 mismatch samples (datavalid) | project row 25 mV | 13.4 (4.0 to 13.4) mV | tt | extracted | met |
+| output common-mode error at VALID (datavalid) | at most 50 mV, project row 25 mV | 8.9 (5.9 to 8.9) mV | ss_cold | extracted | met |
+| the same, each of 6 mismatch samples (datavalid) | project row 25 mV | 13.0 (6.8 to 13.0) mV | tt | extracted | met |
 | power-down current, CLK running (pd) | at most 1 uA | 0.352 uA | ff_hot | extracted | met |
 | power-down current at tt (pd) | at most 1 uA | 0.061 uA | tt | extracted | met |
-| active supply current (active) | at most 400 uA | 102.2 uA | tt | extracted | met |
-| int1 phase margin (stability) | at least 60 deg | 85.0 (85.0 to 86.0) deg | ff_hot | schematic | met |
+| active supply current (active) | at most 400 uA | 102.3 uA | tt | extracted | met |
+| int1 phase margin (stability) | at least 60 deg | 84.7 (84.7 to 85.8) deg | ff_hot | schematic | met |
 | int1 phase-1 hold loop phase margin (stability) | project row 60 deg | 84.1 (84.1 to 85.0) deg | ff_hot | schematic | met |
 | int2 phase margin (stability) | at least 60 deg | 85.2 (85.2 to 87.2) deg | ff_hot | schematic | met |
-| int1 CMFB phase margin (stability) | at least 45 deg | 87.1 (87.1 to 87.7) deg | ss_cold | schematic | met |
+| int1 CMFB phase margin (stability) | at least 45 deg | 86.7 (86.7 to 87.3) deg | ff_hot | schematic | met |
 | int2 CMFB phase margin (stability) | at least 45 deg | 85.2 (85.2 to 85.6) deg | ss_cold | schematic | met |
-| OTA1 in-band noise at the input, estimate from .noise (noise) | project row 15 uV rms | 13.9 (11.1 to 13.9) uV rms | ff_hot | schematic | met |
-| DAC selects off to the next decision (clkgen) | project row 0 ns | 11.4 (11.4 to 34.4) ns | ff_hot | extracted | met |
-| bootstrap device voltage over VDD (settle) | project row 1.0 | 1.019 (1.012 to 1.019) | ss_hot | extracted | missed, in signoff/pending |
+| OTA1 in-band noise at the input, estimate from .noise (noise) | project row 15 uV rms | 11.7 (9.7 to 11.7) uV rms | ff_hot | schematic | met |
+| DAC selects off to the next decision (clkgen) | project row 0 ns | 12.0 (12.0 to 34.6) ns | ff_hot | extracted | met |
+| bootstrap device voltage over VDD (settle) | project row 1.0 | 1.020 (1.013 to 1.020) | ss_hot | extracted | missed, in signoff/pending |
 | DOUT against the DAC's decision, lost or extra GCLK pulses (quarter, mean, tone, datavalid) | 0 | 0 in every run | all | extracted | met |
 | VALID edges (quarter, mean, tone, datavalid) | exactly 1 | 1 in every run | all | extracted | met |
 
@@ -120,20 +119,22 @@ phase-1 latch: the pd bench at ff_hot on the design before that latch reads
 0.297 uA, and 0.352 uA with only tabis_comp replaced by the new one, while
 the resized OTA1 alone leaves it at 0.297 uA (2026-12-24, int1 extracted).
 
-The six mismatch samples read +0.193, -0.200, -0.343, +0.124, -0.003 and
--0.046 % FS, a sigma of 0.20 % FS. Six samples bound sigma only loosely:
-30 seeds of int1 alone at tt (kit mismatch models, schematic, zero input)
-give an offset sigma of 0.123 % FS for the same design, against 0.170 % FS
-before OTA1 was resized.
+The six mismatch samples read -0.048, +0.110, +0.146, +0.101, +0.011 and
+-0.017 % FS, a sigma of 0.079 % FS. Six samples bound sigma only loosely:
+30 seeds of int1 alone (kit mismatch models, schematic, zero input) give an
+offset sigma of 0.094 % FS at tt and 0.095 % FS at ss_cold for the same
+design, against 0.123 % FS with the 250 um² pair and 0.170 % FS before
+OTA1 was resized. The 30-seed runs of the whole modulator are below.
 
 The pd bench integrates the supply current over the simulator's own time
 points. It also prints the currents drawn in power-down from the references,
 VCM and the inputs, all below 0.001 uA at ff_hot.
 
 The int1 settling error is almost all static, against the ideal full-scale
-step (0.032 to 0.054 % in the CI run, from OTA1's finite loop gain). Its
-dynamic part is at most 0.013 % in the same runs, up from 0.003 % before
-OTA1's longer pair and loads lowered its unity-gain frequency.
+step (0.037 to 0.061 % in the CI run, from OTA1's finite loop gain). Its
+dynamic part is at most 0.020 % in the same runs (at ss_hot), up from
+0.003 % before OTA1's longer pair and loads lowered its unity-gain
+frequency, and the 500 um² pair's gate its feedback factor.
 
 Outside CI, on 2026-12-24, on the design of the CI run above:
 
@@ -154,12 +155,13 @@ Outside CI, on 2026-12-24, on the design of the CI run above:
 
 ### Run time
 
-The clean-clone CI run above took 2,247 s (37 minutes) on this 8-core
-machine and 190 CPU-minutes in all, over the 30-minute and 180 CPU-minute
-aims. With every core busy the whole circuit takes 2.1 to 2.5 CPU-s per
-clock in the quarter and mean benches and 3.0 to 4.3 in the datavalid
+The clean-clone CI run above took 2,338 s (39 minutes) on this 8-core
+machine and 202 CPU-minutes in all, over the 30-minute and 180 CPU-minute
+aims. With every core busy the whole circuit takes 2.2 to 2.7 CPU-s per
+clock in the quarter and mean benches and 2.8 to 4.7 in the datavalid
 bench, which simulates the sequencer's kit cells. The 640-clock tone run
-took 24 minutes at 2.2 CPU-s per clock, over the 15-minute aim, and began
+took 23 minutes (1,389 s of transient analysis) at 2.1 CPU-s per clock,
+over the 15-minute aim, and began
 after the command benches and the mean bench's mismatch samples, so it
 sets the run's length. Magic extracts each finger as a transistor of its
 own; the benches read the extraction with each transistor's fingers merged
@@ -174,9 +176,9 @@ CI run above.
 
 | Figure (uV rms, 16 Hz to 4 kHz) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| OTA1 flicker | 8.9 | 8.2 | 8.8 | 9.4 |
-| OTA1 sampled thermal | 8.7 | 7.2 | 9.0 | 9.9 |
-| OTA1 in-band total | 12.7 | 11.1 | 12.9 | 13.9 |
+| OTA1 flicker | 7.7 | 7.2 | 7.6 | 7.9 |
+| OTA1 sampled thermal | 7.4 | 6.3 | 7.7 | 8.3 |
+| OTA1 in-band total | 10.8 | 9.7 | 11.0 | 11.7 |
 | OTA2, at the modulator input | 2.2 | 1.9 | 2.2 | 2.4 |
 
 ### Simulation set-up
