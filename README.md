@@ -79,7 +79,8 @@ schematics. `make plots` redraws the picture above from the GDS.
 All figures come from the clean-clone CI run (`.ci/run`, which calls
 `signoff run` on signoff/tabis.toml and signoff/tabis_int1.toml) of commit
 "30-seed mismatch at tt and ss_cold and the crossings rerun on the 500 um2
-pair; stability deck converges at ff -40 C; tail replica test", 2026-12-24, and are the worst over the corners each row covers. Every bench
+pair; stability deck converges at ff -40 C; tail replica test", 2026-12-24
+(2,338 s), and are the worst over the corners each row covers. Every bench
 that instantiates tabis_int1 simulates it extracted from its layout
 (capacitance only); every other block, and OTA1 and CMFB1 in the noise and
 stability benches, come from the schematic. signoff words every row "on the
@@ -143,8 +144,9 @@ Outside CI, on 2026-12-24, on the design of the CI run above:
   (doc/crossings.md, generated; int1 extracted). Every row holds there
   except the bootstrap stress row (up to 1.021 times VDD at ss with low RC,
   85 C). The DAC-select margin is smallest at ff, 1.98 V, -40 C: 2.6 ns.
-  The first run stopped at those two ff, -40 C crossings on the stability
-  bench's operating point (doc/failures.rst); the table is from the rerun.
+  In the first run the stability bench's operating point failed at those
+  two ff, -40 C crossings (doc/failures.rst); the table is from the rerun
+  with the mended deck.
 - `make mismatch` (30 seeds at tt and at ss_cold, int1 extracted, 116
   minutes on 8 cores) gave at tt a mean of -0.002 % FS and sigma 0.078 %
   FS (95 % upper bound 0.104), mean ± 3 sigma -0.23 to +0.23 % FS, samples
