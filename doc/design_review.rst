@@ -207,9 +207,9 @@ on from the plan's.  Cases marked open stand in ``signoff/pending``.
        device fell from 2.08 V to 2.01 V, still 1.6 to 3.5 % over VDD at
        the P1D rise.  In the drawn int1 every clock line and the pull
        nodes run between VSS shields, which took the extracted figure from
-       6.1 % to 1.2 to 1.9 % over VDD (CI run).  The drivers' own
-       overshoot and the bench's input step remain, so the case stays
-       open.
+       6.1 % to 1.3 to 2.0 % over VDD (CI run of the 500 um² pair).  The
+       drivers' own overshoot and the bench's input step remain, so the
+       case stays open.
      - The settle bench prints the worst Vgs, Vgd and Vds of every
        bootstrap device and their ratio to VDD at every corner.
    * - 18
