@@ -43,6 +43,14 @@ build/spice/tabis_int1.spice: spice/tabis_int1.spice $(INT1_CHILDREN)
 plots: build/gds/tabis_int1.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/tabis_int1_layout.png 700
 
+# Datasheet plots from a run's bench folders: build/signoff/tabis/spec after signoff run, DIR/spec
+# after signoff sim --out DIR. DATASHEET_FLAGS can name the model and tone folders apart (--model, --tone).
+DATASHEET_RUNS ?= build/signoff/tabis/spec
+.PHONY: datasheet-plots
+datasheet-plots:
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py --runs $(DATASHEET_RUNS) --out doc/plots $(DATASHEET_FLAGS)
+
 # Magic extracts every finger as a transistor of its own, which made the whole circuit 1.75 times
 # slower. The whole-circuit benches read this copy with each transistor's fingers merged into one
 # multi-finger device; wiring capacitance is kept as extracted.
@@ -51,6 +59,18 @@ build/extracted/tabis_int1_merged.spice: build/gds/tabis_int1.gds build/spice/ta
 	$(PYTHON) layout/merge_fingers.py build/extracted/tabis_int1.spice $@
 
 include synth/seq.mk
+
+# SEQUENCER BENCHES AND FLOW
+# The same scripts that signoff runs as the logic, reset and flow benches, with their runs in build/
+.PHONY: logic reset flow
+logic:
+	$(PYTHON) benches/logic.py
+
+reset: build/seq/tabis_seq.json
+	$(PYTHON) benches/reset.py
+
+flow:
+	$(PYTHON) flow/run.py
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

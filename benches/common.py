@@ -119,9 +119,9 @@ def cpu_per_clock(stop_time, log=None):
     return seconds / (stop_time / CLOCK_PERIOD)
 
 
-def run_ngspice(deck_text, name):
+def run_ngspice(deck_text, name, folder=None):
     """Runs a deck in the run folder with the sign-off header and netlist; fails on any error."""
-    folder = run_dir()
+    folder = folder or run_dir()
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         sys.exit("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
@@ -138,9 +138,9 @@ def run_ngspice(deck_text, name):
     return log
 
 
-def command_deck(bench):
-    """A plain deck of benches/ made ready for a command bench: title, header, netlist, absolute includes."""
-    lines = (ROOT / "benches" / bench).read_text().splitlines()
+def command_deck(bench, where="benches"):
+    """A plain deck of the project made ready for a command bench: title, header, netlist, absolute includes."""
+    lines = (ROOT / where / bench).read_text().splitlines()
     body = []
     for line in lines[1:]:
         if line.lower().startswith(".include "):

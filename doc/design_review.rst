@@ -227,8 +227,15 @@ on from the plan's.  Cases marked open stand in ``signoff/pending``.
      - The model bench's settling errors at tt peak below vntol, so its fit
        is numerical noise.
      - moderate
-     - Open.
-     - None yet.
+     - The premise no longer holds (case 24).  The characterisation's static
+       errors reach 241 uV and its errors at the normal phase length 0.44 uV
+       at tt.  One run at ten times tighter tolerances (``reltol=1e-4
+       vntol=1e-7``) moved the model's int1 step by at most 6.8 uV (3.5 uV
+       rms) over starts of -0.85 to +0.85 V and every step, and the static
+       residual from 3.1 to 1.35 uV, at 2.4 times the CPU time, so CI keeps
+       the default tolerances.
+     - The recorded run (2026-12-24, tt, int1 extracted), in
+       doc/failures.rst.
    * - 20
      - The sequencer's 206 kit transistors cost about 40 % of every
        whole-circuit run, and CI's 300 us runs reached their 30-minute limit
@@ -244,3 +251,112 @@ on from the plan's.  Cases marked open stand in ``signoff/pending``.
        open.
      - Every whole-circuit bench prints ``cpu_s_per_clock``.  The CI run's
        time and CPU time are in the README.
+
+Review of the drawn int1 (model part)
+-------------------------------------
+
+The drawn int1 and the first characterisation were reviewed again before
+the model was built.  The cases below are the ones that bear on the
+characterisation and the model.  Figures named "tt" come from
+``signoff sim signoff/tabis.toml model --corner tt`` on 2026-12-24, int1
+extracted, OTA1 and OTA2 from their schematics in the DC sweep and the noise
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 21
+     - A polynomial in the step and settled value cannot hold int1's settled
+       error, which follows OTA1's summing-node voltage g(v) at the start
+       and end of the step, and the old 0.75 V swing stopped short of the
+       loop's 0.79 V.
+     - serious
+     - model/static.sp sweeps OTA1's differential input from zero out to
+       each rail (the output reaches 1.42 V), and g(v) is fitted to order 9
+       over +-1.1 V.  The settled values are fitted to c2·g(v_end) -
+       c1·g(v_start) + c3·step + c4·y + k, with a term for the input
+       feedthrough onto the held output, and the model solves for v_end.
+       The schedule covers starts of -0.85 to +0.85 V and steps of +-0.5
+       to +-1.9 V.  At tt the static residual is 3.1 uV rms against errors
+       up to 241 uV.
+     - The model bench prints ``static_residual_uv``, the g(v) residual and
+       the schedule's range at every corner, and fails when the sweep does
+       not reach +-1.1 V.
+   * - 22
+     - The characterisation ran 68 clocks of 2.5 us phases, about 7 CPU
+       minutes a corner, and the quarter bench would repeat it.
+     - serious
+     - One transient of 2 reset clocks and 34 measured clocks whose phase 1
+       is stretched to 1 us, phase 2 kept at its normal length, and the DC
+       sweep and noise in their own short runs.  The quarter bench runs 12
+       clocks of its own two steps and no noise run.  The transient took
+       87 CPU-s alone and 157 CPU-s beside four other runs at tt, and the
+       whole bench with the model's sweep about 5 minutes, so the
+       2 CPU-minute aim is missed (signoff/pending).
+     - ``transient_cpu_s`` from the model and quarter benches; CI's time in
+       the README.
+   * - 23
+     - A flipped decision in the characterisation would enter the fit as a
+       0.5 V error with no check failing.
+     - moderate
+     - The deck runs at ``chgtol=1e-15``.  Every step must move int1 by
+       a1 times the commanded step within 25 % and in its sign, and the P2
+       pulses must equal the clocks, or the bench fails.
+     - tests/test_characterise.py plants a flipped decision and a lost P2
+       pulse in synthetic records.
+   * - 24
+     - The settle bench's dynamic error (up to 0.020 % at ss_hot) is about
+       14 times that of an int1-alone transient.
+     - moderate
+     - Not traced.  The characterisation's own error at the normal phase
+       length, with the real clock generator and int2 as load, peaks at
+       0.44 uV at tt, so the cause lies in what the settle bench does
+       differently (its input step and its end-of-phase-2 reading), not in
+       int1's settling in the loop.
+     - Open in signoff/pending.
+   * - 25
+     - Icarus's ``$dist_normal`` returns integers, so noise drawn with it
+       is quantised.
+     - moderate
+     - The model draws Gaussian noise by Box-Muller from whole 32-bit
+       ``$random`` words (the low 16 bits alone left spectral lines in the
+       flicker source).
+     - tests/test_model.py checks the source's mean, variance and
+       non-integer values, and the flicker's slope and level.
+   * - 37
+     - Without a step term an a1 error bends c1 and c2 and is hidden.
+     - serious
+     - The fit has c3·step and c4·y, and c2 - c1 is checked against
+       (Cs1 + Ct)/Cf1 from the extracted netlist within 5 % (0.2742
+       against 0.2722 at tt, Ct the 46.7 fF top-plate stray).
+     - The model bench fails on the ratio at every corner;
+       tests/test_characterise.py plants an a1 error.
+   * - 38
+     - The corrected mean is nearly an identity of the loop, so the 0.5 %
+       FS agreement row passes almost any model.
+     - serious
+     - The quarter bench replays each window clock's transistor state, step
+       and decision through the model's own int1 step.
+     - ``model_v1_rms`` row, 20 uV at every corner.
+   * - 39
+     - The starved-OTA1 fault aimed at the locked SNDR row would rerun four
+       corners, and a patch built from netlists alone leaves the extracted
+       OTA1 unstarved.
+     - serious
+     - The fault ``starved_ota1`` is aimed at ``sndr_peak_tt`` and built
+       with ``make netlists layout``, so the extracted tail is the starved
+       one.
+     - The fault's entry in signoff/tabis.toml.
+   * - 40
+     - The model's OTA noise had no sampled thermal part.
+     - moderate
+     - Each OTA's per-sample white variance is the OSR times the sum of its
+       in-band white and sampled thermal powers from ``.noise``.
+     - The model bench prints each contribution.
+

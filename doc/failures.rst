@@ -242,6 +242,36 @@ Benches
   sequencer's kit cells, which the sign-off netlist of a command bench does
   not carry.  The decks include the kit's cell library after that netlist.
 
+Model and characterisation
+--------------------------
+
+- The first DC sweep of OTA1 ran in its whole phase-2 network.  Under
+  signoff's start-up file (``ngbehavior=hsa``) every point after the tenth
+  failed its operating point on the switched network's floating nodes,
+  while the same deck passed without that file.  At DC the capacitors are
+  open, so the sweep now runs each OTA alone with its bias and the CM
+  closure, and starts at zero so that each point starts from its
+  neighbour's solution.
+- With the static form c2·g(v_end) - c1·g(v_start) + c3·step + k the fit
+  left 35 uV rms at tt, against 241 uV of error, and tighter tolerances did
+  not move it.  Trying one more term at a time showed that the held output
+  follows the input being sampled for the next clock (-46 uV/V), through
+  the extracted coupling onto the summing node.  That charge leaves with
+  the next transfer, so it is fitted and kept out of the model's state,
+  and a term in the decision (the DAC's own charge error, 4.7 uV) joined
+  the form.  The residual fell to 3.1 uV.
+- A run at ten times tighter tolerances (``reltol=1e-4 vntol=1e-7``, tt,
+  2026-12-24, outside CI) took 210 CPU-s for the transient against 87 s,
+  moved the static residual from 3.1 to 1.35 uV and c1 and c2 from
+  1.744 and 2.018 to 1.880 and 2.143 (c2 - c1 0.274 and 0.263), and moved
+  the model's int1 step by at most 6.8 uV (3.5 uV rms) over the whole
+  schedule's range.  The dynamic fit did not change (0.27 uV residual).
+- The model's first spectrum left the bins under the tone and the
+  harmonics out of the noise, which read a white input noise 1.7 dB low.
+  The noise under them is now the mean of the nearest noise bins.  The
+  seven DC bins (to 94 Hz) stay out; they hold about a third of OTA1's
+  flicker power from 16 Hz, which is 0.1 dB of SNDR at OTA1's level.
+
 Layout
 ------
 

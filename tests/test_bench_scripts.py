@@ -119,7 +119,7 @@ def test_quarter_runs_the_mean_bench(tmp_path, monkeypatch, capsys):
     decks = []
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(quarter, "run_ngspice", lambda deck, name: decks.append(deck) or tmp_path / "quarter.log")
-    quarter.main()
+    quarter.transistors(tmp_path)
     printed = dict(FIGURE.match(line).groups() for line in capsys.readouterr().out.splitlines() if FIGURE.match(line))
     assert set(printed) == BENCHES["mean"][3]
     assert float(printed["error_pct"]) == pytest.approx(0.0, abs=1e-6)

@@ -47,6 +47,45 @@ DAC select never moves while a phase-2 switch is closed.
 
 Port and net conventions are in doc/cells.rst.
 
+### Settling-error model
+
+The model bench (model/characterise.py) characterises int1 at its corner
+and then runs the real-number model, model/tabis_model.sv, which contains
+the sequencer's RTL.
+
+- A DC sweep of OTA1 and OTA2 alone (model/static.sp) gives g(v), OTA1's
+  differential summing-node voltage against its output, fitted to order 9
+  over ±1.1 V, and OTA2's DC gain.
+- One transient of int1 extracted, clocked by tabis_clkgen and loaded by
+  int2, runs 2 reset clocks and 34 measured clocks whose phase 1 is
+  stretched to 1 us. The steps cover ±0.5 to ±1.9 V from starts of -0.85
+  to +0.85 V. Every step must move int1 in its commanded sign and by a1
+  times the step within 25 %, and the P2 pulses must equal the clocks.
+- The held values are fitted to v_end = v_start + a1·step + c2·g(v_end) -
+  c1·g(v_start) + c3·step + c4·y + k, plus a term for the input being
+  sampled, which moves the held output (about -46 uV/V) but leaves with the
+  next transfer and is kept out of the model. c2 - c1 must match
+  (Cs1 + Ct)/Cf1 from the extracted netlist within 5 %. The error at the
+  normal phase-1 length against the held value is fitted in odd powers of
+  the step times 1, v_start and v_start².
+- `.noise` of both OTAs in their phase-2 networks (the noise bench's deck)
+  gives each OTA's white, sampled thermal and flicker levels, referred with
+  the extracted top-plate stray of Cs1 (46.7 fF a side). Switch kT/C comes
+  from the capacitor sizes. Both are estimates.
+- The comparator's offset and hysteresis are left out: two integrators
+  ahead of the comparator hold them.
+
+The model runs the loop's difference equations with int1's step solved by
+fixed-point iteration, int2's finite gain, and seeded Gaussian (Box-Muller)
+and 1/f noise. It sweeps a coherent 484.375 Hz tone (31 cycles in 65,536
+clocks after 1,024 clocks of settling), so the 3rd, 5th and 7th harmonics
+fall in band, and meas/spectrum.py reads the SNDR with a 7-term
+Blackman-Harris window over 110 Hz to 4 kHz, the noise under the tone and
+harmonics taken from the neighbouring bins. The quarter bench characterises
+the two steps of a quarter-scale input, runs the model's corrected mean and
+replays each window clock of the transistor run through the model's own
+int1 step.
+
 ### First integrator layout
 
 int1 (OTA1, CMFB1, the switches and the capacitor array) is drawn by a
@@ -111,9 +150,7 @@ schematic" while any block of a bench has no layout. Corners are tt (1.8 V,
 | DOUT against the DAC's decision, lost or extra GCLK pulses (quarter, mean, tone, datavalid) | 0 | 0 in every run | all | extracted | met |
 | VALID edges (quarter, mean, tone, datavalid) | exactly 1 | 1 in every run | all | extracted | met |
 
-Rows not listed stand in signoff/pending: the peak SNDR and the model
-agreement (the real-number model is not built yet), and the sequencer's
-bench, reset test and flow. The power-down current at ff_hot rose from
+The power-down current at ff_hot rose from
 0.088 uA to 0.297 uA in the commit that redesigned OTA1 and shortened the
 bootstraps' precharge pfet, and to 0.352 uA with the comparator's own
 phase-1 latch: the pd bench at ff_hot on the design before that latch reads
@@ -154,6 +191,12 @@ Outside CI, on 2026-12-24, on the design of the CI run above:
   FS (95 % upper bound 0.104), mean ± 3 sigma -0.23 to +0.23 % FS, samples
   -0.16 to +0.15 % FS. No sample lost a decision. The design before the
   pair went to 500 um² gave sigma 0.129 % FS over the same 30 seeds at tt.
+
+The datasheet, doc/datasheet.rst, gathers the ports, the operating
+conditions and these results with the model's figures.
+`make datasheet-plots` draws its plots from a run's bench folders
+(build/signoff/tabis/spec by default) with matplotlib, which the target
+installs with pip when it is missing.
 
 ### Run time
 
@@ -278,4 +321,4 @@ row and every part not built yet, with its reason.
 | meas/ | measurement code: bitstream mean, sinc3 and sine fit, settling error |
 | tests/ | unit tests, test inputs and planted bench bugs (cases/), planted circuit faults (faults/) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | cells and ports, design review, design failures, the crossings table |
+| doc/ | cells and ports, design review, design failures, the crossings table, the datasheet and its plot generator |
