@@ -55,8 +55,7 @@ def main():
     model_folder = folder / "model"
     model_folder.mkdir(exist_ok=True)
     params, fit, _ = characterise.characterise(characterise.quarter_schedule(), model_folder,
-                                               float(os.environ["SIGNOFF_TEMP"]), with_noise=False,
-                                               check_ratio=False)
+                                               float(os.environ["SIGNOFF_TEMP"]), with_noise=False, full=False)
     report("model_static_residual_uv", fit["static_residual_uv"])
     report("model_dynamic_residual_uv", fit["dynamic_residual_uv"])
     report("model_characterise_cpu_s", fit["transient_cpu_s"])

@@ -407,11 +407,12 @@ The model sweeps a coherent 484.375 Hz tone (31 cycles in 65,536 clocks,
 after 1,024 clocks of settling) in amplitude at each corner and reports the
 point of the highest SNDR.  Model agreement is the difference between the
 model's and the transistors' corrected means at the quarter-scale input, in
-the quarter bench.  Every entry marked FILL is to be taken from the run
-named here, and no figure in this table has been measured yet.
-
-Run: FILL (model bench, signoff/tabis.toml, every corner; int1 settling fit
-from int1 extracted, noise estimates from .noise on the schematic).
+the quarter bench.  The peak SNDR, amplitude, SNR, THD and ENOB come from
+``signoff sim signoff/tabis.toml model`` on 2026-12-24 (tt in its own run,
+the other three corners in one run), int1 extracted in the characterisation
+transient, OTA1 and OTA2 from their schematics in the DC sweep and the noise
+run.  The noise terms are estimates.  Neighbouring points of one sweep
+scatter by about 1 dB, since each amplitude has its own noise record.
 
 .. list-table::
    :header-rows: 1
@@ -425,52 +426,52 @@ from int1 extracted, noise estimates from .noise on the schematic).
      - Unit
      - Limit
    * - Peak SNDR, 4 kHz band
-     - FILL
-     - FILL
-     - FILL
-     - FILL
+     - 84.7
+     - 84.2
+     - 84.5
+     - 84.0
      - dB
      - at least 78 (stretch 84)
    * - Amplitude at the peak
-     - FILL
-     - FILL
-     - FILL
-     - FILL
+     - -4
+     - -4
+     - -2
+     - -2.5
      - dBFS
      -
    * - SNR at the peak
-     - FILL
-     - FILL
-     - FILL
-     - FILL
+     - 84.8
+     - 84.3
+     - 85.2
+     - 84.5
      - dB
      -
    * - THD at the peak
-     - FILL
-     - FILL
-     - FILL
-     - FILL
+     - -103.7
+     - -103.9
+     - -92.7
+     - -94.0
      - dB
      -
    * - ENOB at the peak
-     - FILL
-     - FILL
-     - FILL
-     - FILL
+     - 13.8
+     - 13.7
+     - 13.7
+     - 13.7
      - bit
      -
    * - Quantisation alone (ideal loop at the same amplitude)
-     - FILL
-     - FILL
-     - FILL
-     - FILL
+     - 85.8
+     - 85.8
+     - 85.7
+     - 85.0
      - dB
      -
    * - Model agreement, corrected mean (quarter bench)
-     - FILL
-     - FILL
-     - FILL
-     - FILL
+     - FILLQ
+     - FILLQ
+     - FILLQ
+     - FILLQ
      - % FS
      - at most 0.5
 
@@ -478,19 +479,24 @@ Stretch row
 ~~~~~~~~~~~
 
 The specification's stretch row asks for 84 dB peak SNDR on the model.  It
-is printed and gates nothing, and we expect it to stay unmet.  At 85 C
-quantisation and kT/C alone give about 83.9 dB:
+is printed and gates nothing.  The model reads 84.0 to 84.7 dB over the
+corners, at the row, while quantisation and kT/C alone give about 83.9 dB
+at 85 C by analysis:
 
-- The ideal loop reaches about 85.5 dB at OSR 128 near its peak (-3 dBFS).
+- The ideal loop reaches about 85.5 dB at OSR 128 near its peak (-3 dBFS);
+  the model's own ideal loop reads 85.0 to 85.8 dB at the amplitudes of the
+  peaks above.
 - Switch kT/C, 4kT/Cs1 over the OSR with Cs1 = 0.5 pF at 85 C, is
-  17.6 uV rms in band.  Against the 0.5 V rms of a -3 dBFS sine that is
-  89.1 dB.
-- Together these give 83.9 dB.  OTA1 (11.7 uV rms at ff_hot) and OTA2
-  (2.4 uV rms at the input) bring the estimate to about 83.3 dB before any
-  settling distortion.
+  17.6 uV rms in band (17.2 uV with the extracted 525 fF).  Against the
+  0.5 V rms of a -3 dBFS sine that is 89.1 dB.
+- Together these give 83.9 dB.  OTA1 (12.5 uV rms at ff_hot in the model
+  bench) brings the estimate to about 83.2 dB before any settling
+  distortion.
 
-A loop with less quantisation noise, or a larger Cs1 together with a quieter
-OTA1, would be needed to reach 84 dB.
+The model's figures sit about 1 dB above that estimate, about the scatter
+between neighbouring sweep points, so we count the stretch row as not met
+with margin.  A loop with less quantisation noise, or a larger Cs1
+together with a quieter OTA1, would be needed to reach 84 dB reliably.
 
 Comparison
 ~~~~~~~~~~

@@ -257,21 +257,27 @@ def curve(coefficients):
     return lambda v: np.polynomial.polynomial.polyval(v, coefficients)
 
 
-def fit_static(step, start, held, decision, feed, g):
+def fit_static(step, start, held, decision, feed, g, full=True):
     """held - start - a1 step = c2 g(held) - c1 g(start) + c3 step + c4 y + k + e feed.
 
     c4 is the DAC's own charge error per decision. e is the input's feedthrough onto the held
     output while the next input is sampled (feed is that input's change); it leaves with the
     next transfer, so it is fitted to keep it out of the other terms but is not part of the
-    loop's state. Returns (c1, c2, c3, c4, k, e), the rms residual, the error and the fit.
+    loop's state. A DC input makes the step a function of y and leaves feed at zero, so without
+    full the fit leaves c4 and e at zero and c3 and k carry them. Returns (c1, c2, c3, c4, k, e),
+    the rms residual, the error and the fit.
     """
     error = held - start - A1 * step
-    basis = np.column_stack([-g(start), g(held), step, decision, np.ones_like(step), feed])
+    columns = [-g(start), g(held), step, decision, np.ones_like(step), feed]
+    used = [0, 1, 2, 3, 4, 5] if full else [0, 1, 2, 4]
+    basis = np.column_stack([columns[index] for index in used])
     if step.size < basis.shape[1] + 2:
         raise ValueError("too few clocks for the static fit")
-    coefficients, *_ = np.linalg.lstsq(basis, error, rcond=None)
-    residual = error - basis @ coefficients
-    return coefficients, float(np.sqrt(np.mean(residual ** 2))), error, basis @ coefficients
+    solved, *_ = np.linalg.lstsq(basis, error, rcond=None)
+    coefficients = np.zeros(len(columns))
+    coefficients[used] = solved
+    residual = error - basis @ solved
+    return coefficients, float(np.sqrt(np.mean(residual ** 2))), error, basis @ solved
 
 
 def fit_dynamic(step, start, error, terms=DYNAMIC_TERMS):
@@ -316,17 +322,17 @@ def noise_params(figures):
 # RUNS
 
 def run_transient(clocks, folder):
-    log = run_ngspice(deck(clocks), "characterise")
+    log = run_ngspice(deck(clocks), "characterise", folder)
     return measure(clocks, RESET_CLOCKS, folder), cpu_seconds(log)
 
 
 def run_static(folder):
-    run_ngspice(command_deck("static.sp", "model"), "static")
+    run_ngspice(command_deck("static.sp", "model"), "static", folder)
     return (read_static(folder, ["static_ota1_up.txt", "static_ota1_down.txt"], "in1", "out1"),
             read_static(folder, ["static_ota2.txt"], "in2", "out2"))
 
 
-def characterise(clocks, folder, celsius, with_noise=True, check_ratio=True):
+def characterise(clocks, folder, celsius, with_noise=True, full=True):
     """Every fit at this corner, the parameters of the model, and the figures to print."""
     (out1, gate1), (out2, gate2) = run_static(folder)
     g_coefficients, g_residual = fit_curve(out1, gate1)
@@ -336,8 +342,9 @@ def characterise(clocks, folder, celsius, with_noise=True, check_ratio=True):
     rows, cpu = run_transient(clocks, folder)
     step, start, held, normal, decision, feed = rows.T
     (c1, c2, c3, c4, k, feedthrough), static_residual, static_error, static_fit = \
-        fit_static(step, start, held, decision, feed, g)
-    dynamic, dynamic_residual, dynamic_fit = fit_dynamic(step, start, normal - held)
+        fit_static(step, start, held, decision, feed, g, full)
+    dynamic, dynamic_residual, dynamic_fit = fit_dynamic(step, start, normal - held,
+                                                         DYNAMIC_TERMS if full else [(1, 0), (1, 1), (1, 2)])
 
     caps = extracted.int1_capacitors(Path(os.environ["SIGNOFF_NETLIST"]), UNIT)
     expected = (caps["cs"] + caps["top"]) / caps["cf"]
@@ -347,7 +354,7 @@ def characterise(clocks, folder, celsius, with_noise=True, check_ratio=True):
     params = {"a1": A1, "a2": A2, "b2": B2, "vref": VREF, "fs": FS,
               **{f"g{i}": float(value) for i, value in enumerate(g_coefficients)},
               "c1": c1, "c2": c2, "c3": c3, "c4": c4, "k": k,
-              **{f"d{i}{j}": float(value) for (i, j), value in dynamic.items()},
+              **{f"d{i}{j}": float(dynamic.get((i, j), 0.0)) for i, j in DYNAMIC_TERMS},
               # OTA2's finite gain: the island's charge, (Cs2 + Cd2)/Cf2 of its summing-node
               # voltage, leaks each clock, and about twice that scales its input terms
               "int2_leak": (CS2 + CD2) / CF2 / gain2, "int2_gain": 1.0 - 2.0 / gain2,
@@ -371,7 +378,7 @@ def characterise(clocks, folder, celsius, with_noise=True, check_ratio=True):
                "dynamic_residual_uv": 1e6 * dynamic_residual,
                "dynamic_error_peak_uv": 1e6 * np.max(np.abs(normal - held)),
                "transient_cpu_s": cpu}
-    if check_ratio and abs(figures["ratio_fit"] / expected - 1) > RATIO_TOLERANCE:
+    if full and abs(figures["ratio_fit"] / expected - 1) > RATIO_TOLERANCE:
         raise ValueError(f"c2 - c1 = {c2 - c1:.4f} against (Cs1 + Ct)/Cf1 = {expected:.4f} from the extraction")
 
     density = None

@@ -235,3 +235,20 @@ def test_static_sweep_garbled_or_missing_fails(tmp_path):
     write_sweep(tmp_path / "other.txt", np.linspace(0, 1e-4, 20), np.linspace(0, 1, 20))
     with pytest.raises(waves.WaveError):
         characterise.read_static(tmp_path, ["other.txt"], "in2", "out2")
+
+
+def test_static_fit_of_a_dc_input_keeps_c4_and_feedthrough_out():
+    # with a DC input the step fixes the decision, so the DAC term rides in c3 and k
+    g = gain_curve()
+    rng = np.random.default_rng(7)
+    start = rng.uniform(-0.3, 0.3, 16)
+    decision = rng.choice([-1.0, 1.0], 16)
+    step = 0.25 - decision
+    held = characterise.solve_static(start, step, decision, g, 1.8, 2.07, 1e-4, 5e-6, 2e-6, passes=30)
+    coefficients, residual, _, fit = characterise.fit_static(step, start, held, decision, np.zeros(16), g,
+                                                             full=False)
+    assert coefficients[3] == 0.0 and coefficients[5] == 0.0
+    assert np.all(np.abs(coefficients) < 10)
+    assert residual < 1e-9
+    predicted = characterise.solve_static(start, step, decision, g, *coefficients[:5], passes=30)
+    assert predicted == pytest.approx(held, abs=1e-9)
