@@ -271,6 +271,15 @@ Model and characterisation
   The noise under them is now the mean of the nearest noise bins.  The
   seven DC bins (to 94 Hz) stay out; they hold about a third of OTA1's
   flicker power from 16 Hz, which is 0.1 dB of SNDR at OTA1's level.
+- The quarter bench's first model part failed at tt on two counts.  Its
+  characterisation decks ran in the bench's run folder while their results
+  were read from its model folder, and with a DC input the step fixes the
+  decision and the feedthrough term is zero, so the full static fit was
+  singular and returned cancelling coefficients (c3 = -144) on which the
+  model's fixed-point step did not settle.  The decks now run in the folder
+  that is read, and a DC input is fitted without the decision and
+  feedthrough terms.  The model part was rerun on the same transistor
+  record: 0.003 % FS of mean difference and 7.6 uV rms of int1 step.
 
 Layout
 ------

@@ -198,6 +198,47 @@ conditions and these results with the model's figures.
 (build/signoff/tabis/spec by default) with matplotlib, which the target
 installs with pip when it is missing.
 
+### Model, sequencer and flow
+
+The model's figures come from `signoff sim signoff/tabis.toml model` on
+2026-12-24 on the commit that added the model (tt in its own run, the other
+three corners in one run). The characterisation transient simulates int1
+extracted; the DC sweep and the noise run take OTA1 and OTA2 from their
+schematics. Noise terms are estimates.
+
+| Figure (model bench) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| peak SNDR, dB (row: at least 78, stretch 84) | 84.7 | 84.2 | 84.5 | 84.0 |
+| amplitude at the peak, dBFS | -4 | -4 | -2 | -2.5 |
+| SNR / THD at the peak, dB | 84.8 / -103.7 | 84.3 / -103.9 | 85.2 / -92.7 | 84.5 / -94.0 |
+| ideal loop at the same amplitude, dB | 85.8 | 85.8 | 85.7 | 85.0 |
+| static fit residual / largest static error, uV | 3.1 / 241 | 4.1 / 218 | 20.9 / 482 | 5.2 / 368 |
+| c2 - c1 against (Cs1 + Ct)/Cf1 = 0.272 | 0.274 | 0.262 | 0.272 | 0.282 |
+| largest error at the normal phase length, uV | 0.44 | 0.28 | 5.6 | 15.4 |
+| kT/C of Cs1 / OTA1, uV rms in band (estimates) | 15.7 / 11.6 | 13.8 / 10.4 | 17.2 / 11.8 | 17.2 / 12.5 |
+
+The stretch row reads at its limit, within the scatter of about 1 dB
+between neighbouring points of one sweep, where each amplitude has its own
+noise record. Quantisation and kT/C alone give about 83.9 dB at 85 C by
+analysis, so we do not count it as met with margin (doc/datasheet.rst).
+
+The quarter bench at tt (`signoff sim signoff/tabis.toml quarter --corner
+tt`, 2026-12-24, int1 extracted; its model part rerun on the same record
+after a fix, see doc/failures.rst) gave a transistor corrected mean of
+0.249979 and a model mean of 0.250012, a difference of 0.003 % FS against
+the 0.5 % FS row. Replayed clock by clock, the model's int1 step missed the
+transistors' next state by 7.6 uV rms over the window (project row 20 uV),
+where an ideal a1 step misses by 128 uV.
+
+The sequencer's benches (`signoff sim` of logic, reset and flow,
+2026-12-24): the self-checking bench around the model made 1,386 checks
+with no failure; the reset test found no unknown output in 1,040 checks on
+the RTL and the synthesised netlist; the stock flow routed the sequencer
+with no violation, with setup and hold slacks of 8.39 and 0.61 ns at the
+slow corner and 9.49 and 0.14 ns at the fast one, with a 5 % derate. The
+flow synthesises its own 16-cell netlist, while the whole-circuit benches
+simulate the project's 15-cell one.
+
 ### Run time
 
 The clean-clone CI run above took 2,338 s (39 minutes) on this 8-core
@@ -252,6 +293,13 @@ and the VALID edges. Project rows hold these counts in every run.
 
 ## Known limitations
 
+- The planted starved-OTA1 fault is not caught. At a tenth of its tail
+  current OTA1 does not amplify, the model bench stops on its DC sweep, and
+  signoff counts a bench that stops as no catch (signoff/pending).
+- The settle bench's dynamic error is about 14 times that of int1 alone,
+  and the cause has not been traced (signoff/pending).
+- The model bench's characterisation takes more than its 2 CPU-minute aim
+  a corner (signoff/pending).
 - The comparator's lvt nfet pair resolves a 1 mV input only down to an
   input common mode of about 0.55 V at ss_cold. At a 0.4 V common mode the
   clkgen bench gets 5 of 9 decisions wrong there (CI run). In operation the
@@ -317,8 +365,9 @@ row and every part not built yet, with its reason.
 | spice/ | integrator levels, the top level and the sequencer's d_cosim view as plain SPICE |
 | rtl/, synth/ | the sequencer in SystemVerilog and its synthesis to kit cells |
 | benches/ | ngspice decks and their post-processing |
-| model/ | the int1 settling characterisation and fit |
-| meas/ | measurement code: bitstream mean, sinc3 and sine fit, settling error |
+| model/ | the int1 characterisation and fits, the real-number model, its testbenches and runner |
+| flow/ | the sequencer's stock OpenROAD flow, its constraints and timing script |
+| meas/ | measurement code: bitstream mean, sinc3 and sine fit, settling error, spectrum, extracted capacitances |
 | tests/ | unit tests, test inputs and planted bench bugs (cases/), planted circuit faults (faults/) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | cells and ports, design review, design failures, the crossings table, the datasheet and its plot generator |
