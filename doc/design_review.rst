@@ -349,10 +349,12 @@ run.
        corners, and a patch built from netlists alone leaves the extracted
        OTA1 unstarved.
      - serious
-     - The fault ``starved_ota1`` is aimed at ``sndr_peak_tt`` and built
-       with ``make netlists layout``, so the extracted tail is the starved
-       one.
-     - The fault's entry in signoff/tabis.toml.
+     - The patch tests/faults/starved_ota1.patch is aimed at the project
+       row ``sndr_peak_tt`` and built with ``make netlists layout``, so the
+       extracted tail is the starved one.  At a tenth of its tail current
+       OTA1 does not amplify, the model bench stops on its DC sweep, and a
+       bench that stops is no catch, so the fault is not in the fault list.
+     - Open in signoff/pending (fault check run of 2026-12-24).
    * - 40
      - The model's OTA noise had no sampled thermal part.
      - moderate

@@ -293,9 +293,10 @@ and the VALID edges. Project rows hold these counts in every run.
 
 ## Known limitations
 
-- The planted starved-OTA1 fault is not caught. At a tenth of its tail
-  current OTA1 does not amplify, the model bench stops on its DC sweep, and
-  signoff counts a bench that stops as no catch (signoff/pending).
+- The planted starved-OTA1 fault cannot be caught, so it is not in the
+  fault list. At a tenth of its tail current OTA1 does not amplify, the
+  model bench stops on its DC sweep, and signoff counts a bench that stops
+  as no catch (signoff/pending).
 - The settle bench's dynamic error is about 14 times that of int1 alone,
   and the cause has not been traced (signoff/pending).
 - The model bench's characterisation takes more than its 2 CPU-minute aim
