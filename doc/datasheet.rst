@@ -408,10 +408,14 @@ after 1,024 clocks of settling) in amplitude at each corner and reports the
 point of the highest SNDR.  Model agreement is the difference between the
 model's and the transistors' corrected means at the quarter-scale input, in
 the quarter bench.  The peak SNDR, amplitude, SNR, THD and ENOB come from
-``signoff sim signoff/tabis.toml model`` on 2026-12-24 (tt in its own run,
-the other three corners in one run), int1 extracted in the characterisation
-transient, OTA1 and OTA2 from their schematics in the DC sweep and the noise
-run.  The noise terms are estimates.  Neighbouring points of one sweep
+the model bench of the clean-clone CI run of commit "Quarter bench:
+characterisation runs in its own folder with a fit for a DC input, replay
+with decisions; pending rows for the model" (2026-12-24), int1 extracted in
+the characterisation transient, OTA1 and OTA2 from their schematics in the
+DC sweep and the noise run.  Model agreement at tt comes from the quarter
+bench of ``signoff sim`` on the commit before, with its model part rerun on
+the same transistor record; that CI run's quarter runs reached their time
+limit, so the other corners have no figure yet.  The noise terms are estimates.  Neighbouring points of one sweep
 scatter by about 1 dB, since each amplitude has its own noise record.
 
 .. list-table::
@@ -427,51 +431,51 @@ scatter by about 1 dB, since each amplitude has its own noise record.
      - Limit
    * - Peak SNDR, 4 kHz band
      - 84.7
+     - 84.3
      - 84.2
-     - 84.5
-     - 84.0
+     - 82.9
      - dB
      - at least 78 (stretch 84)
    * - Amplitude at the peak
      - -4
-     - -4
-     - -2
-     - -2.5
+     - -3
+     - -3
+     - -3
      - dBFS
      -
    * - SNR at the peak
      - 84.8
-     - 84.3
-     - 85.2
      - 84.5
+     - 84.2
+     - 83.8
      - dB
      -
    * - THD at the peak
      - -103.7
-     - -103.9
-     - -92.7
-     - -94.0
+     - -96.8
+     - under the noise
+     - -90.5
      - dB
      -
    * - ENOB at the peak
      - 13.8
      - 13.7
      - 13.7
-     - 13.7
+     - 13.5
      - bit
      -
    * - Quantisation alone (ideal loop at the same amplitude)
      - 85.8
      - 85.8
-     - 85.7
-     - 85.0
+     - 85.8
+     - 85.8
      - dB
      -
    * - Model agreement, corrected mean (quarter bench)
-     - FILLQ
-     - FILLQ
-     - FILLQ
-     - FILLQ
+     - 0.003
+     - no figure
+     - no figure
+     - no figure
      - % FS
      - at most 0.5
 
@@ -479,9 +483,10 @@ Stretch row
 ~~~~~~~~~~~
 
 The specification's stretch row asks for 84 dB peak SNDR on the model.  It
-is printed and gates nothing.  The model reads 84.0 to 84.7 dB over the
-corners, at the row, while quantisation and kT/C alone give about 83.9 dB
-at 85 C by analysis:
+is printed and gates nothing.  The model reads 82.9 to 84.7 dB over the
+corners in the CI run (84.0 to 84.7 dB in ``signoff sim`` runs of the
+commit before), at the row, while quantisation and kT/C alone give about
+83.9 dB at 85 C by analysis:
 
 - The ideal loop reaches about 85.5 dB at OSR 128 near its peak (-3 dBFS);
   the model's own ideal loop reads 85.0 to 85.8 dB at the amplitudes of the

@@ -200,27 +200,34 @@ installs with pip when it is missing.
 
 ### Model, sequencer and flow
 
-The model's figures come from `signoff sim signoff/tabis.toml model` on
-2026-12-24 on the commit that added the model (tt in its own run, the other
-three corners in one run). The characterisation transient simulates int1
-extracted; the DC sweep and the noise run take OTA1 and OTA2 from their
-schematics. Noise terms are estimates.
+The model's figures come from the model bench of the clean-clone `.ci/run`
+of commit "Quarter bench: characterisation runs in its own folder with a fit
+for a DC input, replay with decisions; pending rows for the model"
+(2026-12-24). That run's quarter and mean runs reached their 30-minute
+limit on this machine, which is about twice as slow as the one of the CI
+run above (5.6 CPU-s a clock against 2.2 to 2.7), so the limit of both is
+now 60 minutes. The characterisation transient simulates int1 extracted;
+the DC sweep and the noise run take OTA1 and OTA2 from their schematics.
+Noise terms are estimates.
 
 | Figure (model bench) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| peak SNDR, dB (row: at least 78, stretch 84) | 84.7 | 84.2 | 84.5 | 84.0 |
-| amplitude at the peak, dBFS | -4 | -4 | -2 | -2.5 |
-| SNR / THD at the peak, dB | 84.8 / -103.7 | 84.3 / -103.9 | 85.2 / -92.7 | 84.5 / -94.0 |
-| ideal loop at the same amplitude, dB | 85.8 | 85.8 | 85.7 | 85.0 |
+| peak SNDR, dB (row: at least 78, stretch 84) | 84.7 | 84.3 | 84.2 | 82.9 |
+| amplitude at the peak, dBFS | -4 | -3 | -3 | -3 |
+| SNR / THD at the peak, dB | 84.8 / -103.7 | 84.5 / -96.8 | 84.2 / under the noise | 83.8 / -90.5 |
+| ideal loop at the same amplitude, dB | 85.8 | 85.8 | 85.8 | 85.8 |
 | static fit residual / largest static error, uV | 3.1 / 241 | 4.1 / 218 | 20.9 / 482 | 5.2 / 368 |
 | c2 - c1 against (Cs1 + Ct)/Cf1 = 0.272 | 0.274 | 0.262 | 0.272 | 0.282 |
 | largest error at the normal phase length, uV | 0.44 | 0.28 | 5.6 | 15.4 |
 | kT/C of Cs1 / OTA1, uV rms in band (estimates) | 15.7 / 11.6 | 13.8 / 10.4 | 17.2 / 11.8 | 17.2 / 12.5 |
+| characterisation transient, CPU-s | 208 | 220 | 198 | 217 |
 
-The stretch row reads at its limit, within the scatter of about 1 dB
-between neighbouring points of one sweep, where each amplitude has its own
-noise record. Quantisation and kT/C alone give about 83.9 dB at 85 C by
-analysis, so we do not count it as met with margin (doc/datasheet.rst).
+The stretch row is met at three corners by up to 0.7 dB and missed at
+ff_hot, within the scatter of about 1 dB between neighbouring points of one
+sweep, where each amplitude has its own noise record. Quantisation and kT/C
+alone give about 83.9 dB at 85 C by analysis (doc/datasheet.rst). Outside
+CI, `signoff sim` runs of the same bench on the commit before read 84.7,
+84.2, 84.5 and 84.0 dB.
 
 The quarter bench at tt (`signoff sim signoff/tabis.toml quarter --corner
 tt`, 2026-12-24, int1 extracted; its model part rerun on the same record
