@@ -414,8 +414,9 @@ with decisions; pending rows for the model" (2026-12-24), int1 extracted in
 the characterisation transient, OTA1 and OTA2 from their schematics in the
 DC sweep and the noise run.  Model agreement at tt comes from the quarter
 bench of ``signoff sim`` on the commit before, with its model part rerun on
-the same transistor record; that CI run's quarter runs reached their time
-limit, so the other corners have no figure yet.  The noise terms are estimates.  Neighbouring points of one sweep
+the same transistor record, and at ss_hot from ``signoff sim`` of the
+quarter bench on the commit with the 60-minute limit.  That CI run's quarter
+runs reached their time limit, so ss_cold and ff_hot have no figure yet.  The noise terms are estimates.  Neighbouring points of one sweep
 scatter by about 1 dB, since each amplitude has its own noise record.
 
 .. list-table::
@@ -474,7 +475,7 @@ scatter by about 1 dB, since each amplitude has its own noise record.
    * - Model agreement, corrected mean (quarter bench)
      - 0.003
      - no figure
-     - no figure
+     - 0.002
      - no figure
      - % FS
      - at most 0.5

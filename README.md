@@ -235,7 +235,11 @@ after a fix, see doc/failures.rst) gave a transistor corrected mean of
 0.249979 and a model mean of 0.250012, a difference of 0.003 % FS against
 the 0.5 % FS row. Replayed clock by clock, the model's int1 step missed the
 transistors' next state by 7.6 uV rms over the window (project row 20 uV),
-where an ideal a1 step misses by 128 uV.
+where an ideal a1 step misses by 128 uV. The same bench at ss_hot on the
+commit with the 60-minute limit (`signoff sim ... quarter --corner ss_hot`,
+2026-12-24, int1 extracted) gave 0.0018 % FS and 4.1 uV, with a
+transistor corrected-mean error of -0.0022 % FS and no lost state, at
+6.3 CPU-s a clock. The other two corners of the model part have not run.
 
 The sequencer's benches (`signoff sim` of logic, reset and flow,
 2026-12-24): the self-checking bench around the model made 1,386 checks
