@@ -99,7 +99,15 @@ crossings: build
 unit: seq
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side: the short int1 one then fills the cores that the long tone
+# run of tabis leaves idle. Each log is printed whole once both have ended.
 signoff: build
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 test: unit signoff
