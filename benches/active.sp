@@ -11,9 +11,9 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save clk valid vdd#branch
+save clk valid xdut.gclk vdd#branch
 tran 1n 40u 0 5n
 rusage trantime
-wrdata supply.txt v(clk) v(valid) i(vdd)
+wrdata supply.txt v(clk) v(valid) v(xdut.gclk) i(vdd)
 .endc
 .end

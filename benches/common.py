@@ -16,6 +16,9 @@ from meas import bitmean, waves  # noqa: E402
 CLOCK_PERIOD = 1.0 / 1.024e6
 A1, VREF = 0.25, 1.0
 V1_LEAD = 2e-9
+V2_LEAD = 0.5e-9
+# six sigma of the comparator's own offset, about 10 mV for its 4/0.15 lvt pair
+V2_CHECKED = 0.06
 LEAST_CLOCKS = 8
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -97,8 +100,28 @@ def decisions_after_valid(data, count):
     return bits, v1, valid
 
 
-def lost_state(data, bits, v1, inputs):
-    """DOUT against the decision the DAC used, GCLK pulses against CLK, and VALID edges.
+def decision_signs(data, falls, bits):
+    """Decisions against the sign of v2 as int2 held it at the strobe.
+
+    The decision read at falls[k] was strobed at the last P2D fall before it,
+    and v2 is taken just ahead of that fall. Clocks with |v2| at or under
+    V2_CHECKED are left out, since the comparator's offset may decide them.
+    """
+    time = data["time"]
+    strobes = waves.crossings(time, data["v(xdut.p2d)"], logic_threshold(data), "fall")
+    reads = np.asarray(falls[:-1])
+    index = np.searchsorted(strobes, reads) - 1
+    if np.any(index < 0) or np.any(reads - strobes[np.clip(index, 0, None)] > CLOCK_PERIOD):
+        raise waves.WaveError("a decision read has no P2D fall in the clock before it")
+    v2 = waves.sample(time, data["v(xdut.o2p)"] - data["v(xdut.o2n)"], strobes[index] - V2_LEAD)
+    checked = np.abs(v2) > V2_CHECKED
+    wrong = np.nonzero(checked & (np.where(v2 > 0, 1, -1) != 2 * np.asarray(bits) - 1))[0]
+    return {"decision_sign_errors": int(wrong.size), "decision_sign_clocks": [int(k) for k in wrong],
+            "decision_sign_checked": int(np.count_nonzero(checked))}
+
+
+def lost_state(data, falls, bits, v1, inputs):
+    """DOUT against the decision the DAC used and against v2's sign, GCLK pulses against CLK, and VALID edges.
 
     The DAC's decision at clock k comes from the int1 step that follows it,
     with inputs[k] the differential input at that clock's CLK fall. Clock 0 is
@@ -109,9 +132,11 @@ def lost_state(data, bits, v1, inputs):
     used, margin = bitmean.dac_decisions(v1, inputs, A1, VREF)
     disagree = np.nonzero(2 * np.asarray(bits) - 1 != used)[0]
     lost, extra = waves.gated_pulses(time, data["v(clk)"], data["v(xdut.gclk)"], level)
-    return {"dac_disagreements": int(disagree.size), "disagreement_clocks": [int(k) for k in disagree],
-            "dac_margin_v": margin, "clocks_checked": int(used.size), "gclk_lost": lost, "gclk_extra": extra,
-            "valid_edges": waves.edges(time, data["v(valid)"], level)}
+    figures = {"dac_disagreements": int(disagree.size), "disagreement_clocks": [int(k) for k in disagree],
+               "dac_margin_v": margin, "clocks_checked": int(used.size)}
+    figures.update(decision_signs(data, falls, bits))
+    figures.update({"gclk_lost": lost, "gclk_extra": extra, "valid_edges": waves.edges(time, data["v(valid)"], level)})
+    return figures
 
 
 def cpu_per_clock(stop_time, log=None):

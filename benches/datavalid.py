@@ -8,7 +8,7 @@ from meas import waves
 
 COLUMNS = ["v(clk)", "v(pd)", "v(valid)", "v(dout)", "v(xdut.gclk)", "v(vdd)", "v(xdut.o1p)", "v(xdut.o1n)",
            "v(xdut.o2p)", "v(xdut.o2n)", "v(xdut.xint1.x1p)", "v(xdut.xint1.x1n)", "v(xdut.xint2.x2p)",
-           "v(xdut.xint2.x2n)"]
+           "v(xdut.xint2.x2n)", "v(xdut.p2d)"]
 
 
 def measure(data):
@@ -35,7 +35,7 @@ def measure(data):
 
     falls, _ = clocks_after_valid(data)
     bits, v1 = read_clocks(data, falls)
-    figures.update(lost_state(data, bits, v1, np.zeros(bits.size)))
+    figures.update(lost_state(data, falls, bits, v1, np.zeros(bits.size)))
     return figures
 
 

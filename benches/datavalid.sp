@@ -12,10 +12,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk pd valid dout vdd xdut.gclk xdut.o1p xdut.o1n xdut.o2p xdut.o2n xdut.xint1.x1p xdut.xint1.x1n
-+ xdut.xint2.x2p xdut.xint2.x2n
++ xdut.xint2.x2p xdut.xint2.x2n xdut.p2d
 tran 1n 21u 0 5n
 rusage trantime
 wrdata datavalid.txt v(clk) v(pd) v(valid) v(dout) v(xdut.gclk) v(vdd) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p)
-+ v(xdut.o2n) v(xdut.xint1.x1p) v(xdut.xint1.x1n) v(xdut.xint2.x2p) v(xdut.xint2.x2n)
++ v(xdut.o2n) v(xdut.xint1.x1p) v(xdut.xint1.x1n) v(xdut.xint2.x2p) v(xdut.xint2.x2n) v(xdut.p2d)
 .endc
 .end

@@ -10,7 +10,8 @@ from meas import bitmean
 
 SETTLE, WINDOW = 32, 256
 VIN = 0.25
-COLUMNS = ["v(clk)", "v(dout)", "v(valid)", "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.gclk)"]
+COLUMNS = ["v(clk)", "v(dout)", "v(valid)", "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.gclk)",
+           "v(xdut.o2p)", "v(xdut.o2n)", "v(xdut.p2d)"]
 
 
 def measure(data):
@@ -21,7 +22,7 @@ def measure(data):
     mean = bitmean.corrected_mean(window, v1[SETTLE], v1[SETTLE + WINDOW], A1, VREF)
     figures = {"plain_mean": float((2 * window - 1).mean()), "corrected_mean": mean,
                "error_pct": bitmean.error_pct(mean, VIN, VREF)}
-    figures.update(lost_state(data, bits, v1, np.full(bits.size, VIN)))
+    figures.update(lost_state(data, falls, bits, v1, np.full(bits.size, VIN)))
     return figures
 
 

@@ -3,7 +3,9 @@
 * default 10 fC a step into the P2D edge could throw the phase-1 latch into its other state
 * ngspice drops trtol to 1 once an XSPICE device is present; the sequencer's bridges are digital
 * only, so xtrtol keeps the default truncation tolerance for the analog part
-.option num_threads=1 method=gear klu xtrtol=7 chgtol=1e-15
+* Trapezoidal integration with a 20 ns step limit takes half the Newton iterations of gear at 5 ns
+* for the same charge tolerance, and moves each int1 step by about 5 uV rms
+.option num_threads=1 method=trap klu xtrtol=7 chgtol=1e-15
 .param vin_dc=0.25 vin_amp=0 fin=1k ibias=10u tpd=1u
 .include spice/tabis_seq_rtl.spice
 .include spice/tabis.spice
@@ -14,9 +16,10 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save clk dout valid xdut.gclk xdut.o1p xdut.o1n
-tran 1n 300u 0 5n
+save clk dout valid xdut.gclk xdut.o1p xdut.o1n xdut.o2p xdut.o2n xdut.p2d
+tran 1n 300u 0 20n
 rusage trantime
-wrdata modulator.txt v(clk) v(dout) v(valid) v(xdut.o1p) v(xdut.o1n) v(xdut.gclk)
+wrdata modulator.txt v(clk) v(dout) v(valid) v(xdut.o1p) v(xdut.o1n) v(xdut.gclk) v(xdut.o2p) v(xdut.o2n)
++ v(xdut.p2d)
 .endc
 .end

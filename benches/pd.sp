@@ -11,9 +11,9 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save clk vdd#branch vrefp#branch vrefn#branch vcm#branch vinp#branch vinn#branch
+save clk valid vdd#branch vrefp#branch vrefn#branch vcm#branch vinp#branch vinn#branch
 tran 1n 20u 0 5n
 rusage trantime
-wrdata supply.txt v(clk) i(vdd) i(vrefp) i(vrefn) i(vcm) i(vinp) i(vinn)
+wrdata supply.txt v(clk) v(valid) i(vdd) i(vrefp) i(vrefn) i(vcm) i(vinp) i(vinn)
 .endc
 .end

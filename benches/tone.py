@@ -3,27 +3,38 @@
 import numpy as np
 
 from common import clocks_after_valid, cpu_per_clock, load, lost_state, read_clocks, report, report_all
-from meas import decimate
+from meas import decimate, loop
 
 SETTLE, FILL, PERIOD, RATIO = 32, 96, 512, 32
 AMPLITUDE, FREQUENCY = 0.5, 2e3
-COLUMNS = ["v(clk)", "v(dout)", "v(valid)", "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.gclk)"]
+COLUMNS = ["v(clk)", "v(dout)", "v(valid)", "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.gclk)",
+           "v(xdut.o2p)", "v(xdut.o2n)", "v(xdut.p2d)"]
 
 
-def measure(data):
-    """Sine fit after the sinc3 filter, and the lost state over every clock read."""
-    falls, _ = clocks_after_valid(data, SETTLE + FILL + PERIOD)
-    bits, v1 = read_clocks(data, falls)
-    stream = 2.0 * bits[SETTLE:] - 1.0
-    output, ends = decimate.sinc3(stream, RATIO)
+def sine_after_sinc3(stream):
+    """Amplitude, offset and SINAD of a +1/-1 stream, settling clocks included."""
+    output, ends = decimate.sinc3(stream[SETTLE:], RATIO)
     keep = ends >= FILL
     delay = (3 * RATIO - 3) / 2
     amplitude, offset, residual = decimate.sine_fit(output[keep], 1.0 / PERIOD, ends[keep] - delay)
-    figures = {"amplitude_fs": amplitude, "offset_fs": offset, "sinad_db": decimate.sinad_db(amplitude, residual)}
+    return amplitude, offset, decimate.sinad_db(amplitude, residual)
 
-    # sine phase is zero at t = 0, and the input is sampled at the CLK fall
+
+def measure(data):
+    """Sine fit after the sinc3 filter against an ideal loop's, and the lost state over every clock read.
+
+    The ideal loop takes the same input at the same clocks from zero state,
+    so that the short record's own limit is known. The sine's phase is zero
+    at t = 0, and the input is sampled at the CLK fall.
+    """
+    falls, _ = clocks_after_valid(data, SETTLE + FILL + PERIOD)
+    bits, v1 = read_clocks(data, falls)
     inputs = AMPLITUDE * np.sin(2 * np.pi * FREQUENCY * falls[:-1])
-    figures.update(lost_state(data, bits, v1, inputs))
+    amplitude, offset, sinad = sine_after_sinc3(2.0 * bits - 1.0)
+    ideal = sine_after_sinc3(loop.decisions(inputs))[2]
+    figures = {"amplitude_fs": amplitude, "offset_fs": offset, "sinad_db": sinad, "ideal_sinad_db": ideal,
+               "sinad_loss_db": ideal - sinad}
+    figures.update(lost_state(data, falls, bits, v1, inputs))
     return figures
 
 

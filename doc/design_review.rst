@@ -362,3 +362,44 @@ run.
        in-band white and sampled thermal powers from ``.noise``.
      - The model bench prints each contribution.
 
+   * - 33
+     - Sixteen sinc3 outputs over one period limit an ideal loop to 57.4 to
+       66.2 dB over the start phase, so the tone row alone says little about
+       the circuit.
+     - moderate
+     - tone.py runs an ideal loop (meas/loop.py) on the bench's own clock
+       times and input and prints ``ideal_sinad_db`` and ``sinad_loss_db``.
+     - ``tone_sinad_loss`` row, at most 3 dB at tt;
+       tests/test_modulator_benches.py plants 40 wrong bits.
+   * - 34
+     - The supply benches read only CLK and the supply current, so a
+       modulator whose VALID never rises passes the active row.
+     - moderate
+     - The active bench fails unless VALID rose exactly once before its
+       averaging window and GCLK fired once in every clock of it; the pd
+       bench fails if VALID rises.
+     - tests/test_settle_supply_benches.py: a dead record, a late VALID, a
+       VALID glitch and a lost or extra GCLK pulse each fail.
+   * - 35
+     - DOUT and the DAC both take the decision after the phase-1 latch, so a
+       flip of the whole comparator chain leaves ``dac_disagreements`` at 0.
+     - moderate
+     - Each whole-circuit bench compares every decision with the sign of v2
+       taken 0.5 ns before the P2D fall that strobed it.
+     - ``decision_signs`` rows at 0 for the quarter, mean (every sample),
+       tone and datavalid benches; tests/test_modulator_benches.py plants a
+       chain flip and a swapped sign.
+   * - 36
+     - The README's limitation on the ss_cold mismatch run contradicted its
+       results, and the noise table's total was not the root-sum-square of
+       its rows.
+     - minor
+     - The stale limitation is removed, and the noise table carries every
+       part of the total.  ``.ci/run`` checks for magic among its tools.
+     - Read again with the README of this run.
+   * - 41
+     - At a 5 mV threshold the v2 sign count fails a correct circuit, since
+       the comparator's offset sigma is near 10 mV.
+     - serious
+     - The threshold is 60 mV, above six sigma of the offset.
+     - The count checks 204 to 220 of 288 clocks in each mean sample at tt.

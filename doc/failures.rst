@@ -224,6 +224,21 @@ Benches
   ``chgtol=1e-15``, the 5 ns step and the default truncation tolerance.
   Device bypass cut a further 10 % and was not tried in long runs,
   because it once flipped a flop.
+- On a machine of the same kind about twice as slow, the 300 us quarter
+  and mean runs reached their 30-minute limit and the tone run passed an
+  hour.  Profiling 30 clocks of the mean deck at tt showed two thirds of the
+  accepted time points in steps under 1 ns, in the gate events that follow
+  each CLK edge, and 4.6 Newton iterations a point.  Trapezoidal
+  integration at the same charge and truncation tolerances took 2.5 times
+  longer steps across those events and halved the iterations (75,800 to
+  38,900 with a 20 ns step limit); each int1 step moved by 5.1 uV rms
+  (11.9 uV at most) against the Gear run, and every decision stayed.  A
+  20 ns limit alone saved 11 %, twice the truncation tolerance 25 %, and
+  device bypass moved the int1 steps by 200 uV rms.  The quarter, mean and
+  tone decks now use trapezoidal integration with a 20 ns step limit
+  (0.91 to 0.93 CPU-s a clock against 1.95 to 1.98 for six mean samples at
+  tt side by side); the 30-seed run at tt that judges a loss of state is
+  in the README.
 - The supply-current average resampled the branch current on a uniform
   grid whose step divided the clock period, so every clock was read at
   the same phases and the edge spikes were missed or overweighted (43 nA

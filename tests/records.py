@@ -8,12 +8,21 @@ TAU = 20e-9
 SETTLE_POINTS = TAU * np.array([0, 0.1, 0.25, 0.5, 0.75, 1, 1.5, 2, 3, 4, 5, 6, 8, 10, 12, 16, 20, 24])
 
 
-def loop(inputs, a1=0.25, a2=0.5, b2=0.25, vref=1.0):
-    """Boser-Wooley loop: the decision (+1, -1) of each clock and the int1 state before it, and one more."""
+def loop(inputs, a1=0.25, a2=0.5, b2=0.25, vref=1.0, against=(), held=None):
+    """Boser-Wooley loop: the decision (+1, -1) of each clock and the int1 state before it, and one more.
+
+    At the clocks in against the decision has the other sign from v2, as a
+    comparator chain that flipped as a whole would give it. held, a list,
+    gets v2 as the comparator saw it at each clock.
+    """
     v1 = v2 = 0.0
     decisions, states = [], [v1]
-    for u in inputs:
+    for k, u in enumerate(inputs):
         y = 1 if v2 > 0 else -1
+        if k in against:
+            y = -y
+        if held is not None:
+            held.append(v2)
         decisions.append(y)
         v2 = v2 + a2 * v1 - b2 * y * vref
         v1 = v1 + a1 * (u - y * vref)
@@ -41,19 +50,22 @@ def pulses(starts, widths, ramp, level=VDD):
 
 
 def modulator(clocks, valid_clock, source, gate_clock=2, flip=(), drop_gclk=(), extra_gclk=(), valid_fall=None,
-              valid_again=None, pd_time=None, cm1=0.9, cm2=0.9):
+              valid_again=None, pd_time=None, cm1=0.9, cm2=0.9, against=()):
     """The whole modulator around an ideal loop, as the mean, tone and datavalid decks write it.
 
     The loop runs from clock 0 on source(t) sampled at each CLK fall. DOUT
     changes 20 ns after each CLK rise and is the decision AND VALID, inverted
     at the clocks in flip. v1 steps 3 ns after each CLK fall and settles with
     a 20 ns time constant. GCLK follows CLK by 0.8 ns from gate_clock on.
-    VALID rises 3 ns after the CLK rise of valid_clock. Returns the record and
-    the loop's decisions.
+    VALID rises 3 ns after the CLK rise of valid_clock. P2D falls 5 ns after
+    each CLK rise, and v2 takes its next value 3 ns after each CLK fall. At the
+    clocks in against, the decision has the other sign from v2 (loop()).
+    Returns the record and the loop's decisions.
     """
     rise, fall = clock_edges(clocks)
     inputs = source(crossing(fall))
-    decisions, states = loop(inputs)
+    held = []
+    decisions, states = loop(inputs, against=against, held=held)
     end = START + clocks * PERIOD
 
     clk_t, clk_v = pulses(rise, np.full(clocks, PERIOD / 2), RAMP)
@@ -85,8 +97,10 @@ def modulator(clocks, valid_clock, source, gate_clock=2, flip=(), drop_gclk=(), 
         dout_v += [level, new]
         level = new
 
+    p2d_t, p2d_v = pulses(fall + 30e-9, np.full(clocks, PERIOD / 2 - 25e-9), 0.2e-9)
+
     steps = fall + 3e-9
-    time = np.concatenate((clk_t, gclk_t, valid_t, dout_t, (steps[:, None] + SETTLE_POINTS).ravel(), [end]))
+    time = np.concatenate((clk_t, gclk_t, valid_t, dout_t, p2d_t, (steps[:, None] + SETTLE_POINTS).ravel(), [end]))
     if pd_time is not None:
         time = np.concatenate((time, [pd_time, pd_time + RAMP]))
     time = np.unique(time[time <= end])
@@ -95,13 +109,17 @@ def modulator(clocks, valid_clock, source, gate_clock=2, flip=(), drop_gclk=(), 
     after = np.clip(index, 0, None)
     v1 = np.where(index < 0, 0.0,
                   states[after + 1] + (states[after] - states[after + 1]) * np.exp(-(time - steps[after]) / TAU))
+    # v2 as held at each strobe, taking the next clock's value at the v1 step
+    v2 = np.array(held + [held[-1]])[np.clip(index + 1, 0, clocks)]
+
     flat = np.ones_like(time)
     data = {"time": time, "v(clk)": np.interp(time, clk_t, clk_v), "v(dout)": np.interp(time, dout_t, dout_v),
             "v(valid)": np.interp(time, valid_t, valid_v), "v(xdut.o1p)": cm1 + v1 / 2,
-            "v(xdut.o1n)": cm1 - v1 / 2, "v(xdut.gclk)": np.interp(time, gclk_t, gclk_v)}
+            "v(xdut.o1n)": cm1 - v1 / 2, "v(xdut.gclk)": np.interp(time, gclk_t, gclk_v),
+            "v(xdut.o2p)": cm2 + v2 / 2, "v(xdut.o2n)": cm2 - v2 / 2, "v(xdut.p2d)": np.interp(time, p2d_t, p2d_v)}
     if pd_time is not None:
         data.update({"v(pd)": np.interp(time, [0, pd_time, pd_time + RAMP, end], [VDD, VDD, 0, 0]),
-                     "v(vdd)": VDD * flat, "v(xdut.o2p)": (cm2 + 0.1) * flat, "v(xdut.o2n)": (cm2 - 0.1) * flat,
+                     "v(vdd)": VDD * flat,
                      "v(xdut.xint1.x1p)": 0.411 * flat, "v(xdut.xint1.x1n)": 0.409 * flat,
                      "v(xdut.xint2.x2p)": 0.432 * flat, "v(xdut.xint2.x2n)": 0.428 * flat})
     return data, decisions
@@ -206,13 +224,17 @@ def with_point(data, at):
             for name, value in data.items()}
 
 
-def supply(clocks=12, spike=1e-3, base=0.2e-9, drawn=40e-9, drift=1e-9, sources=None):
+def supply(clocks=12, spike=1e-3, base=0.2e-9, drawn=40e-9, drift=1e-9, sources=None, valid_clock=0, gclk_from=0,
+           drop_gclk=(), extra_gclk=()):
     """VDD branch current of a bench: a drifting floor and a narrow triangle spike 3 ns after each CLK fall.
 
     The time base is the simulator's kind: coarse away from the edges and fine
     across each spike. Each spike carries spike * base / 2 of charge, drawn
     from the source, so the branch current is negative. sources maps further
-    branch columns to constant currents drawn.
+    branch columns to constant currents drawn. VALID rises 3 ns after the CLK
+    rise of valid_clock (never if None), and GCLK follows CLK from gclk_from
+    on, but for drop_gclk, with a short extra pulse after the CLK falls of
+    extra_gclk.
     """
     rise, fall = clock_edges(clocks)
     end = START + clocks * PERIOD
@@ -224,8 +246,17 @@ def supply(clocks=12, spike=1e-3, base=0.2e-9, drawn=40e-9, drift=1e-9, sources=
     coarse = coarse[np.min(np.abs(coarse[:, None] - peaks[None, :]), axis=1) > base]
     time = np.unique(np.concatenate((clk_t, spike_t, coarse, [end])))
     time = time[time <= end]
+    gated = [k for k in range(gclk_from, clocks) if k not in drop_gclk]
+    starts = np.concatenate((rise[gated] + 0.8e-9, fall[list(extra_gclk)] + 200e-9))
+    widths = np.array([PERIOD / 2] * len(gated) + [5e-9] * len(extra_gclk))
+    order = np.argsort(starts)
+    gclk_t, gclk_v = pulses(starts[order], widths[order], 0.1e-9)
+    valid_t = [0.0, end] if valid_clock is None else [0.0, rise[valid_clock] + 3e-9, rise[valid_clock] + 3.5e-9, end]
+    valid_v = [0.0, 0.0] if valid_clock is None else [0.0, 0.0, VDD, VDD]
+    time = np.unique(np.concatenate((time, gclk_t[gclk_t <= end], valid_t)))
     current = drawn + drift * time / 10e-6 + np.interp(time, spike_t, spike_v)
-    data = {"time": time, "v(clk)": np.interp(time, clk_t, clk_v), "i(vdd)": -current}
+    data = {"time": time, "v(clk)": np.interp(time, clk_t, clk_v), "i(vdd)": -current,
+            "v(valid)": np.interp(time, valid_t, valid_v), "v(xdut.gclk)": np.interp(time, gclk_t, gclk_v)}
     for name, value in (sources or {}).items():
         data[name] = np.full_like(time, -value)
     return data

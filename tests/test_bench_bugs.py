@@ -17,6 +17,7 @@ CAUGHT_BY = {
     "dout_on_rise": "test_modulator_benches.py::test_mean_exact_on_ideal_loop",
     "disagreement_index": "test_modulator_benches.py::test_mean_disagreement_at_its_clock",
     "valid_rises_only": "test_modulator_benches.py::test_second_valid_edge",
+    "decision_sign_swapped": "test_modulator_benches.py::test_decision_against_v2_at_its_clock",
     "gclk_net_count": "test_modulator_benches.py::test_gclk_pulses",
     "reference_sign": "test_settle_supply_benches.py::test_supply_figures_with_references",
     "supply_uniform_grid": "test_settle_supply_benches.py::test_supply_current_on_own_time_points",

@@ -14,7 +14,8 @@ import common  # noqa: E402
 import quarter  # noqa: E402
 from records import modulator, settle, supply, write  # noqa: E402
 
-LOST_STATE = {"dac_disagreements", "dac_margin_v", "clocks_checked", "gclk_lost", "gclk_extra", "valid_edges"}
+LOST_STATE = {"dac_disagreements", "dac_margin_v", "clocks_checked", "decision_sign_errors", "decision_sign_checked",
+              "gclk_lost", "gclk_extra", "valid_edges"}
 
 
 def quarter_record(**options):
@@ -32,11 +33,12 @@ def datavalid_record():
 BENCHES = {
     "mean": (["300e-6"], "modulator.txt", quarter_record,
              {"plain_mean", "corrected_mean", "error_pct", "cpu_s_per_clock"} | LOST_STATE),
-    "tone": ([], "modulator.txt", tone_record, {"amplitude_fs", "offset_fs", "sinad_db", "cpu_s_per_clock"} | LOST_STATE),
+    "tone": ([], "modulator.txt", tone_record, {"amplitude_fs", "offset_fs", "sinad_db", "ideal_sinad_db", "sinad_loss_db",
+                                                 "cpu_s_per_clock"} | LOST_STATE),
     "datavalid": ([], "datavalid.txt", datavalid_record,
                   {"time_us", "cm_error_mv", "cm1_v", "cm2_v", "ota1_input_cm_v", "ota2_input_cm_v",
                    "cpu_s_per_clock"} | LOST_STATE),
-    "supply": (["20e-6", "10"], "supply.txt", supply, {"current_ua", "clocks_averaged", "cpu_s_per_clock"}),
+    "supply": (["20e-6", "10", "active"], "supply.txt", supply, {"current_ua", "clocks_averaged", "cpu_s_per_clock"}),
     "settle": ([], "settle.txt", settle,
                {"step_rise_v", "step_fall_v", "error_pct"}
                | {f"{kind}_{phase}_{edge}_pct" for kind in ("error", "dynamic") for phase in ("p1", "p2")
@@ -81,7 +83,7 @@ def test_disagreement_clocks_line(tmp_path):
 def test_supply_script_with_references(tmp_path):
     sources = {"i(vrefp)": 2e-9, "i(vrefn)": -3e-9, "i(vcm)": 5e-9, "i(vinp)": 7e-9, "i(vinn)": -11e-9}
     write(tmp_path / "supply.txt", supply(sources=sources))
-    result, figures = run("supply", tmp_path, ["20e-6", "10"])
+    result, figures = run("supply", tmp_path, ["20e-6", "10", "active"])
     assert result.returncode == 0, result.stderr
     assert figures["refp_current_ua"] == pytest.approx(0.002, rel=1e-4)
     assert figures["inn_current_ua"] == pytest.approx(-0.011, rel=1e-4)

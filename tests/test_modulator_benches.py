@@ -11,7 +11,7 @@ import datavalid  # noqa: E402
 import mean  # noqa: E402
 import tone  # noqa: E402
 from meas import decimate, waves  # noqa: E402
-from records import PERIOD, RAMP, START, modulator  # noqa: E402
+from records import PERIOD, RAMP, START, clock_edges, crossing, loop, modulator  # noqa: E402
 
 VALID = 10
 MEAN_CLOCKS = VALID + mean.SETTLE + mean.WINDOW + 3
@@ -31,6 +31,9 @@ def clean(figures, clocks):
     assert figures["disagreement_clocks"] == []
     assert figures["dac_margin_v"] == pytest.approx(0.25, abs=1e-6)
     assert figures["clocks_checked"] == clocks
+    assert figures["decision_sign_errors"] == 0
+    assert figures["decision_sign_clocks"] == []
+    assert 0.5 * clocks < figures["decision_sign_checked"] <= clocks
     assert figures["gclk_lost"] == 0
     assert figures["gclk_extra"] == 0
     assert figures["valid_edges"] == 1
@@ -129,6 +132,44 @@ def test_missing_gclk_fails():
         mean.measure(data)
 
 
+def held_v2(source, clocks, against=()):
+    held = []
+    loop(source(crossing(clock_edges(clocks)[1])), against=against, held=held)
+    return np.array(held)
+
+
+def test_decision_signs_counted_on_ideal_loop():
+    held = held_v2(dc(0.25), MEAN_CLOCKS)[VALID:VALID + mean.SETTLE + mean.WINDOW]
+    figures = mean.measure(modulator(MEAN_CLOCKS, VALID, dc(0.25))[0])
+    assert figures["decision_sign_checked"] == np.count_nonzero(np.abs(held) > 0.06)
+    assert figures["decision_sign_errors"] == 0
+
+
+def test_decision_against_v2_at_its_clock():
+    # A chain that flips as a whole gives DOUT and the DAC the same wrong decision, which only v2 shows.
+    held = held_v2(dc(0.25), MEAN_CLOCKS)
+    large = [k for k in range(40, 200) if abs(held[VALID + k]) > 0.1]
+    small = [k for k in range(40, 200) if abs(held[VALID + k]) < 0.05]
+    assert large and small
+    for clock, counted in ((large[0], [large[0]]), (small[0], [])):
+        against = [VALID + clock]
+        figures = mean.measure(modulator(MEAN_CLOCKS, VALID, dc(0.25), against=against)[0])
+        assert figures["dac_disagreements"] == 0
+        assert figures["decision_sign_clocks"] == counted
+        assert figures["decision_sign_errors"] == len(counted)
+
+
+def test_decision_sign_needs_the_strobe():
+    data, _ = modulator(MEAN_CLOCKS, VALID, dc(0.25))
+    del data["v(xdut.p2d)"]
+    with pytest.raises(KeyError):
+        mean.measure(data)
+    data, _ = modulator(MEAN_CLOCKS, VALID, dc(0.25))
+    data["v(xdut.p2d)"] = np.zeros_like(data["time"])
+    with pytest.raises(waves.WaveError):
+        mean.measure(data)
+
+
 # TONE
 
 def test_tone_on_ideal_loop():
@@ -144,6 +185,26 @@ def test_tone_on_ideal_loop():
     assert figures["sinad_db"] > 55
     assert abs(figures["offset_fs"]) < 1e-3
     clean(figures, tone.SETTLE + tone.FILL + tone.PERIOD)
+
+
+def test_tone_against_ideal_loop_on_the_same_clocks():
+    data, _ = modulator(TONE_CLOCKS, VALID, sine)
+    figures = tone.measure(data)
+    falls = clock_edges(TONE_CLOCKS)[1][VALID:VALID + tone.SETTLE + tone.FILL + tone.PERIOD] + RAMP / 2
+    ideal, _ = loop(sine(falls))
+    output, ends = decimate.sinc3(ideal[tone.SETTLE:].astype(float), tone.RATIO)
+    keep = ends >= tone.FILL
+    amplitude, _, residual = decimate.sine_fit(output[keep], 1.0 / tone.PERIOD, ends[keep] - 46.5)
+    assert figures["ideal_sinad_db"] == pytest.approx(decimate.sinad_db(amplitude, residual), abs=1e-6)
+    assert figures["sinad_loss_db"] == pytest.approx(figures["ideal_sinad_db"] - figures["sinad_db"], abs=1e-9)
+    assert abs(figures["sinad_loss_db"]) < 3
+
+
+def test_tone_loss_grows_with_wrong_bits():
+    clean_loss = tone.measure(modulator(TONE_CLOCKS, VALID, sine)[0])["sinad_loss_db"]
+    wrong = [VALID + tone.SETTLE + 100 + 7 * k for k in range(40)]
+    figures = tone.measure(modulator(TONE_CLOCKS, VALID, sine, flip=wrong)[0])
+    assert figures["sinad_loss_db"] > clean_loss + 3
 
 
 def test_tone_disagreement_at_its_clock():

@@ -127,3 +127,32 @@ def test_supply_partial_references_fail():
 def test_supply_too_few_clocks_fail():
     with pytest.raises(waves.WaveError):
         supply.measure(supply_record(clocks=8), 10)
+
+
+def test_active_needs_one_valid_rise_before_the_window():
+    supply.check_state(supply_record(), 10, "active")
+    for record in (supply_record(valid_clock=None), supply_record(valid_clock=1), supply_record(valid_clock=5)):
+        with pytest.raises(waves.WaveError):
+            supply.check_state(record, 10, "active")
+    data = supply_record()
+    data["v(valid)"] = np.where(np.abs(data["time"] - 8e-6) < 50e-9, 0.0, data["v(valid)"])
+    with pytest.raises(waves.WaveError):
+        supply.check_state(data, 10, "active")
+
+
+@pytest.mark.parametrize("options", [{"drop_gclk": (8,)}, {"extra_gclk": (6,)}, {"gclk_from": 4}])
+def test_active_needs_every_gclk_pulse(options):
+    with pytest.raises(waves.WaveError):
+        supply.check_state(supply_record(**options), 10, "active")
+
+
+def test_gclk_outside_the_window_is_not_checked():
+    supply.check_state(supply_record(drop_gclk=(0,)), 10, "active")
+
+
+def test_pd_needs_valid_low():
+    supply.check_state(supply_record(valid_clock=None), 10, "pd")
+    with pytest.raises(waves.WaveError):
+        supply.check_state(supply_record(valid_clock=11), 10, "pd")
+    with pytest.raises(ValueError):
+        supply.check_state(supply_record(), 10, "idle")

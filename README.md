@@ -280,18 +280,22 @@ CI run above.
 
 ### Simulation set-up
 
-The whole-circuit benches use Gear integration, the KLU solver, a 5 ns
-maximum time step and a charge tolerance of 1e-15 C, without device bypass.
-The kit cells' internal nodes hold about 1 fF (the kit's netlists have no
-junction areas), less charge than ngspice's default tolerance of 10 fC, and
-with that default a long step into a clock edge could throw the phase-1
-latch into its other state. Even at 1e-15 C the kit latch lost its state in
-3 of 30 mismatch samples, so the comparator's phase-1 latch is built of its
-own transistors, with junction areas and wire on its stored nodes. Looser
-options (the default tolerance, a 10 ns step and twice the default
-truncation tolerance) halved the CPU time a clock but let a long step flip
-the whole comparator in one of 12 mismatch samples, so they are not used.
-doc/failures.rst has the cases.
+The quarter, mean and tone benches use trapezoidal integration, the KLU
+solver, a 20 ns maximum time step and a charge tolerance of 1e-15 C,
+without device bypass. The datavalid, pd and active benches, which are
+short, keep Gear integration at a 5 ns step. The kit cells' internal nodes
+hold about 1 fF (the kit's netlists have no junction areas), less charge
+than ngspice's default tolerance of 10 fC, and with that default a long
+step into a clock edge could throw the phase-1 latch into its other state.
+Even at 1e-15 C the kit latch lost its state in 3 of 30 mismatch samples,
+so the comparator's phase-1 latch is built of its own transistors, with
+junction areas and wire on its stored nodes. Looser options (the default
+tolerance, a 10 ns step and twice the default truncation tolerance) halved
+the CPU time a clock but let a long step flip the whole comparator in one
+of 12 mismatch samples, so they are not used. Trapezoidal integration at
+the same tolerances halves the CPU time a clock against Gear at a 5 ns step
+and moves each int1 step by about 5 uV rms (30-clock runs at tt,
+2026-12-24). doc/failures.rst has the cases.
 
 The quarter, mean and tone benches run the sequencer as its RTL in ngspice's
 d_cosim (Icarus), with its outputs driven through kit buffers and its clock
@@ -299,8 +303,13 @@ and reset pins modelled by their Liberty capacitance. The datavalid, pd and
 active benches, where start-up and power-down are judged, keep the
 synthesised kit cells. Every whole-circuit bench prints its CPU seconds per
 clock and checks that no state was lost: the decision the DAC used at each
-clock, inferred from int1's step, against DOUT, the GCLK pulses against CLK,
-and the VALID edges. Project rows hold these counts in every run.
+clock, inferred from int1's step, against DOUT, each decision against the
+sign of int2's output held at the strobe where that output exceeds 60 mV
+(six sigma of the comparator's offset, so about three quarters of the
+clocks are checked), the GCLK pulses against CLK, and the VALID edges.
+Project rows hold these counts in every run. The active bench also fails
+unless VALID rose once before its averaging window and GCLK fired in every
+clock of it, and the pd bench fails if VALID rises.
 
 ## Known limitations
 
@@ -324,8 +333,6 @@ and the VALID edges. Project rows hold these counts in every run.
   been checked against the kit's junction limits.
 - The supply range reaches 1.98 V, while the kit's 1.8 V device models are
   valid to 1.95 V. The ff_hot corner runs at 1.98 V on those models.
-- The 30-seed mismatch run at ss_cold (make mismatch) has not been repeated
-  since OTA1 was resized and the phase-1 latch was rebuilt.
 - The settle deck probes int1's bootstrap nodes by their extracted names,
   so it runs only with int1 simulated from its layout, as both
   configurations do.
