@@ -4,11 +4,12 @@ import math
 import os
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from common import A1, report, run_dir
-from meas import noise, waves
+from meas import extracted, noise, waves
 
 FS = 1.024e6
 OSR = 128
@@ -25,16 +26,23 @@ LOOP_TOLERANCE = 0.1
 # summing-node voltage, where phase 1 left Cs times the input; so an OTA's noise at its summing node
 # counts against its integrator's input by (Cs + Ct)/Cs, with Cd2 added for int2. The 1/beta gain of
 # the closed loop does not apply: the output noise of the hold phase is not stored. OTA2's figure then
-# goes back through int1's gain, a1 z^-1/(1 - z^-1), to the modulator input. The top-plate strays (Ct)
-# are estimates: 4 fF of wiring and about 5 fF of switch junctions and overlaps at int1, 3 fF less at int2.
-CS1, CT1 = 0.5e-12, 9e-15
-CS2, CD2, CT2 = 0.25e-12, 0.125e-12, 6e-15
-INT1_REFERRAL = (CS1 + CT1) / CS1
+# goes back through int1's gain, a1 z^-1/(1 - z^-1), to the modulator input. Cs1 and its top-plate
+# stray come from int1's extracted netlist, named on the command line. The switch junctions on the top
+# plate are not in the extraction, so int1's referral errs low by their 4 fF or so, under 1 %. int2 is
+# not drawn: its 6 fF of wiring and junctions is an estimate.
+UNIT = 125e-15
+CS2, CD2, CT2 = 2 * UNIT, UNIT, 6e-15
 INT2_REFERRAL = (CS2 + CD2 + CT2) / CS2
 
 OTA1_BLOCKS = {"xota1", "xcmfb1", "xbias"}
 OTA2_BLOCKS = {"xota2", "xcmfb2", "xbias"}
 OP_NAMES = ["out_dm1_v", "out_cm1_v", "sum_cm1_v", "out_dm2_v", "out_cm2_v", "sum_cm2_v"]
+
+
+def int1_referral(netlist):
+    """OTA1's referral, (Cs1 + Ct1)/Cs1, and the capacitances behind it, from int1's extraction."""
+    caps = extracted.int1_capacitors(netlist, UNIT)
+    return (caps["cs"] + caps["top"]) / caps["cs"], caps
 
 
 def int1_gain_referral(freq):
@@ -116,14 +124,15 @@ def resistors(columns, blocks):
     return sorted(noisy), sorted(names - noisy)
 
 
-def measure(folder, celsius):
+def measure(folder, celsius, netlist):
+    referral, caps = int1_referral(netlist)
     check_solver(folder / "run.log")
     point = check_operating_point(folder / "noise_op.txt")
     ota1 = noise.read_spectra(folder / "noise_ota1.txt")
     ota2 = noise.read_spectra(folder / "noise_ota2.txt")
     probe = noise.read_spectra(folder / "noise_probe.txt")
 
-    figures = {f"ota1_{name}": value for name, value in measure_ota(ota1, OTA1_BLOCKS, INT1_REFERRAL).items()}
+    figures = {f"ota1_{name}": value for name, value in measure_ota(ota1, OTA1_BLOCKS, referral).items()}
     figures.update({f"ota2_{name}": value for name, value in
                     measure_ota(ota2, OTA2_BLOCKS, INT2_REFERRAL, int1_gain_referral).items()})
     ratio = probe_ratio(probe, point["probe_ohm"], celsius)
@@ -138,6 +147,8 @@ def measure(folder, celsius):
     for name, value in figures.items():
         if not (math.isfinite(value) and value > 0):
             raise noise.NoiseError(f"{name} = {value} is not a positive noise figure")
+    figures["ota1_referral"] = referral
+    figures["cs1_top_stray_ff"] = 1e15 * caps["top"]
     return figures, point, len(resistors(ota1, OTA1_BLOCKS)[0])
 
 
@@ -145,14 +156,18 @@ def main():
     celsius = os.environ.get("SIGNOFF_TEMP")
     if celsius is None:
         sys.exit("SIGNOFF_TEMP is not set")
+    if len(sys.argv) != 2:
+        sys.exit("usage: noise.py INT1_EXTRACTED_NETLIST")
+    netlist = Path(sys.argv[1])
     try:
-        figures, point, count = measure(run_dir(), float(celsius))
+        figures, point, count = measure(run_dir(), float(celsius), netlist)
     except (noise.NoiseError, ValueError) as error:
         sys.exit(f"noise: {error}")
     print("noise: every figure is an estimate from .noise at the phase-2 operating point "
           "(devices make no noise in transient); uV rms at the modulator input over 16 Hz to 4 kHz, "
           "white level at the OTA input")
-    print(f"noise: referral {INT1_REFERRAL:.4g} for OTA1, {INT2_REFERRAL:.4g} through int1's gain for OTA2; "
+    print(f"noise: referral {figures['ota1_referral']:.4g} for OTA1 (Cs1 top-plate stray "
+          f"{figures['cs1_top_stray_ff']:.3g} fF from {netlist}), {INT2_REFERRAL:.4g} through int1's gain for OTA2; "
           f"{count} resistors in OTA1's bias and CMFB, kit poly resistor checked against 4kTR")
     print("noise: operating point, mV from VCM (outputs) and VREFN (summing nodes): "
           + ", ".join(f"{name[:-2]} {1e3 * point[name]:.3g}" for name in OP_NAMES))

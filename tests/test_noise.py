@@ -187,7 +187,8 @@ def test_unknown_column_fails(tmp_path):
 TEMP_C = 27.0
 PROBE_OHM = 6000.0
 POLE = 2e7
-OTA1_REFERRAL, OTA2_REFERRAL = 1.018, 1.524
+UNIT, STRAY = 125e-15, 50e-15
+OTA1_REFERRAL, OTA2_REFERRAL = (4 * UNIT + STRAY) / (4 * UNIT), 1.524
 OP = {"out_dm1_v": 1e-12, "out_cm1_v": 4e-4, "sum_cm1_v": 4e-4, "out_dm2_v": -1e-12, "out_cm2_v": 1e-3,
       "sum_cm2_v": 1e-3, "probe_ohm": PROBE_OHM}
 
@@ -208,7 +209,20 @@ def write_spectrum(path, freq, parts, gain):
     np.savetxt(path, rows, fmt="% .10e", header=" ".join(names), comments=" ")
 
 
+def write_extraction(path, stray=STRAY):
+    """int1's capacitors as an extraction gives them: 4 Cs1 and 16 Cf1 units a half, the top-plate
+    stray split between two nets, and coupling to the bottom plate and summing node that must not count."""
+    lines = [".subckt tabis_int1 VDD VSS O1P O1N"]
+    for side in "pn":
+        lines += [f"X{side}s{k} b1{side} t1{side} sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76" for k in range(4)]
+        lines += [f"X{side}f{k} x1{side} o1{side} sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76" for k in range(16)]
+        lines += [f"C{side}1 t1{side} VSS {0.7 * stray:.6e}", f"C{side}2 t1{side} VREFN {0.3 * stray:.6e}",
+                  f"C{side}3 t1{side} b1{side} 3f", f"C{side}4 t1{side} x1{side} 80f"]
+    path.write_text("\n".join(lines + [".ends tabis_int1"]) + "\n")
+
+
 def write_run(folder, solver="SPARSE 1.3", probe_power=1.0, point=None, loop=1.0):
+    write_extraction(folder / "int1.spice")
     freq = grid(0, 10)
     gain = loop / np.sqrt(1 + (freq / POLE) ** 2)
     flicker = WHITE * np.sqrt(CORNER / freq)
@@ -232,13 +246,13 @@ def write_run(folder, solver="SPARSE 1.3", probe_power=1.0, point=None, loop=1.0
     (folder / "run.log").write_text(f"Using {solver} as Direct Linear Solver\n" * 4)
 
 
-def run_bench(folder, temp=TEMP_C):
+def run_bench(folder, temp=TEMP_C, netlist="int1.spice"):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     environment.pop("SIGNOFF_TEMP", None)
     if temp is not None:
         environment["SIGNOFF_TEMP"] = str(temp)
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "noise.py")], cwd=ROOT, capture_output=True,
-                            text=True, env=environment)
+    command = [sys.executable, str(ROOT / "benches" / "noise.py")] + ([str(folder / netlist)] if netlist else [])
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
     figures = {}
     for line in result.stdout.splitlines():
         name, equals, value = line.partition(" = ")
@@ -272,6 +286,21 @@ def test_bench_figures_on_known_spectra(tmp_path):
     sampled = OTA2_REFERRAL * WHITE * math.sqrt(math.pi / 2 * POLE * share / (FS / 2))
     assert figures["ota2_sampled_uv"] == pytest.approx(1e6 * sampled, rel=0.01)
     assert figures["probe_noise_ratio"] == pytest.approx(1, rel=1e-3)
+    assert figures["ota1_referral"] == pytest.approx(1.1, rel=1e-3)
+    assert figures["cs1_top_stray_ff"] == pytest.approx(50, rel=1e-3)
+
+
+def test_bench_takes_the_stray_from_the_extraction(tmp_path):
+    write_run(tmp_path)
+    once = run_bench(tmp_path)[1]
+    write_extraction(tmp_path / "int1.spice", stray=2 * STRAY)
+    result, twice = run_bench(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert twice["cs1_top_stray_ff"] == pytest.approx(100, rel=1e-3)
+    scale = (4 * UNIT + 2 * STRAY) / (4 * UNIT + STRAY)
+    for name in ("ota1_flicker_uv", "ota1_thermal_uv", "ota1_sampled_uv"):
+        assert twice[name] == pytest.approx(scale * once[name], rel=1e-3)
+    assert twice["ota2_flicker_uv"] == pytest.approx(once["ota2_flicker_uv"], rel=1e-4)
 
 
 def test_bench_refers_ota2_through_the_first_integrator(tmp_path):
@@ -284,7 +313,7 @@ def test_bench_refers_ota2_through_the_first_integrator(tmp_path):
 
 
 @pytest.mark.parametrize("fault", ["klu", "quiet_probe", "loud_probe", "operating_point", "open_loop", "missing", "nan",
-                                   "temp"])
+                                   "temp", "no_extraction", "absent_extraction", "extraction_without_int1"])
 def test_bench_fails_when_a_check_cannot_pass(fault, tmp_path):
     write_run(tmp_path, solver="KLU" if fault == "klu" else "SPARSE 1.3",
               probe_power={"quiet_probe": 0.5, "loud_probe": 2.0}.get(fault, 1.0),
@@ -299,6 +328,9 @@ def test_bench_fails_when_a_check_cannot_pass(fault, tmp_path):
         fields[5] = "nan"
         lines[60] = " ".join(fields)
         path.write_text("\n".join(lines) + "\n")
-    result, figures = run_bench(tmp_path, temp=None if fault == "temp" else TEMP_C)
+    if fault == "extraction_without_int1":
+        (tmp_path / "int1.spice").write_text(".subckt tabis_int2 VDD VSS\n.ends\n")
+    netlist = {"no_extraction": None, "absent_extraction": "none.spice"}.get(fault, "int1.spice")
+    result, figures = run_bench(tmp_path, temp=None if fault == "temp" else TEMP_C, netlist=netlist)
     assert result.returncode != 0
     assert not figures
