@@ -22,7 +22,8 @@ INT1_CHILDREN := $(patsubst %,build/spice/%.spice,tabis_sw1 tabis_cap1 tabis_ota
 MAGIC_BATCH := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout
-layout: build/gds/tabis_int1.gds build/spice/tabis_int1.spice build/extracted/tabis_int1_merged.spice
+layout: build/gds/tabis_int1.gds build/spice/tabis_int1.spice build/extracted/tabis_int1_merged.spice \
+	build/spice/tabis_ota1_drawn.spice
 
 # The script reads device sizes from the children's netlists. A failed run must leave no old GDS.
 build/gds/tabis_int1.gds: layout/tabis_int1.tcl spice/tabis_int1.spice $(INT1_CHILDREN)
@@ -57,6 +58,12 @@ datasheet-plots:
 build/extracted/tabis_int1_merged.spice: build/gds/tabis_int1.gds build/spice/tabis_int1.spice layout/merge_fingers.py
 	signoff extract signoff/tabis_int1.toml tabis_int1
 	$(PYTHON) layout/merge_fingers.py build/extracted/tabis_int1.spice $@
+
+# Schematic OTA1 with the drawn int1's capacitors and dummies on its nets, for the stability bench,
+# whose loop probes cannot go inside the extracted int1
+build/spice/tabis_ota1_drawn.spice: build/extracted/tabis_int1_merged.spice build/spice/tabis_ota1.spice \
+		spice/tabis_int1.spice layout/ota1_loads.py
+	$(PYTHON) layout/ota1_loads.py build/extracted/tabis_int1.spice build/spice/tabis_ota1.spice spice/tabis_int1.spice $@
 
 include synth/seq.mk
 

@@ -3,11 +3,13 @@
 * 1.98 V and -40 C (singular matrix after gmin and source stepping). Beside the summing nodes'
 * picofarads it acts below 0.1 Hz, and the DC closure's inductors short it at DC.
 .option num_threads=1 rshunt=1e13
-* int1's blocks alone, simulated from their schematics (estimated wire loads included)
-.include build/spice/tabis_ota1.spice
-.include build/spice/tabis_cmfb1.spice
-.include build/spice/tabis_cap1.spice
-.include build/spice/tabis_sw1.spice
+* int1's blocks from their schematics without estimated wire loads, as the make file assembles them.
+* A probe cannot break OTA1's output inside the extracted int1, so OTA1 and int1's summing, top-plate,
+* output and CMC nets carry the extracted capacitors and dummy devices instead, written by
+* layout/ota1_loads.py. Capacitors from these nets to any other net go to VSS, and int1's other nets
+* (bottom plates, bootstraps, clock lines) carry no wiring load in these loops.
+.include build/spice/tabis_int1.spice
+.include build/spice/tabis_ota1_drawn.spice
 
 * SUPPLIES AND REFERENCES
 vdd vdd_s 0 {vdd}
@@ -46,7 +48,8 @@ ven en 0 {vdd}
 xbias vdd vss ibias en vbp vbpc vbnc vbn tabis_bias
 
 * FIRST INTEGRATOR
-xota1 vdd vss x1n x1p ao1p ao1n cmc1 vbp vbpc vbnc vbn tabis_ota1
+xota1 vdd vss x1n x1p ao1p ao1n cmc1 vbp vbpc vbnc vbn tabis_ota1_drawn
+xwire1 x1p x1n t1p t1n o1p o1n cmc1 vss tabis_int1_wiring
 xcmfb1 vdd vss o1p o1n cmc1 vcm vbn p1 p1b p2 p2b rst rstb tabis_cmfb1
 xcap1 vss b1p t1p b1n t1n x1p o1p x1n o1n tabis_cap1
 xsw1 vdd vss inp inn vrefp vrefn vcm b1p b1n t1p t1n x1p x1n o1p o1n
@@ -85,7 +88,8 @@ vhdpp hdpp_b 0 {vdd}
 vhdpn hdpn 0 0
 vhdnp hdnp_b 0 {vdd}
 vhdnn hdnn 0 0
-xota1h vdd vss hx1n hx1p hao1p hao1n hcmc1 hvbp hvbpc hvbnc hvbn tabis_ota1
+xota1h vdd vss hx1n hx1p hao1p hao1n hcmc1 hvbp hvbpc hvbnc hvbn tabis_ota1_drawn
+xwire1h hx1p hx1n ht1p ht1n ho1p ho1n hcmc1 vss tabis_int1_wiring
 xcmfb1h vdd vss ho1p ho1n hcmc1 vcm hvbn hp1 hp1b hp2 hp2b rst rstb tabis_cmfb1
 xcap1h vss hb1p ht1p hb1n ht1n hx1p ho1p hx1n ho1n tabis_cap1
 xsw1h vdd vss inp inn vrefp vrefn vcm hb1p hb1n ht1p ht1n hx1p hx1n ho1p ho1n
