@@ -122,9 +122,16 @@ on from the plan's.  Cases marked open stand in ``signoff/pending``.
      - serious
      - OTA1 redesigned: the pair in weak inversion (120/1), long fixed-bias
        sinks (L=12) with a small CMFB-controlled part, and a 1.8 pF output
-       load that sets the phase-2 bandwidth near 7 MHz.  10.6 to 13.2 uV rms
-       in band, 61 uA; 9.7 to 11.7 uV rms with the 500 um² pair of case 11
-       (CI run).
+       load that sets the phase-2 bandwidth near 7 MHz.  The noise bench
+       refers OTA1 with Cs1 and its top-plate stray from int1's extraction
+       ((524.8 + 46.7)/524.8 = 1.089, where a typed 9 fF gave 1.018), which
+       puts OTA1 at 10.4 to 12.5 uV rms in band over the four corners with
+       the 500 um² pair of case 11 (noise bench, schematic OTA1,
+       2026-12-24).  At ss_cold the CMFB-controlled sinks MSCP/MSCN carry
+       58 % of OTA1's in-band flicker and thermal power, the fixed sinks
+       31 %, the loads 7 % and the pair 4 %; with the sampled thermal part
+       the fixed sinks carry 39 %, MSCP/MSCN 38 %, the loads 11 % and the
+       pair 10 %.
      - The noise bench prints OTA1's and OTA2's in-band noise at every
        corner, flicker, white and sampled thermal apart, as estimates from
        ``.noise``; the ``ota1_inband_noise`` row holds OTA1 at 15 uV.
@@ -135,7 +142,10 @@ on from the plan's.  Cases marked open stand in ``signoff/pending``.
        with any confidence.
      - serious
      - The OTA1 redesign lowers the sinks' and loads' gm ratios to the pair
-       to 1.2 and 1.1 and enlarges every matched device.  Six samples give
+       to 1.36 for the fixed sinks, 0.34 for the CMFB-controlled part (1.70
+       together) and 1.21 for the loads at ss_cold (1.35, 0.34 and 1.19 at
+       tt, operating point of the noise deck), and enlarges every matched
+       device.  Six samples give
        -0.28 to +0.19 % FS (mean -+ 3 sigma, tt) on the schematic and
        -0.54 to +0.36 % FS with int1 extracted.  The pair then went to
        250 um² and every pfet on VBP to L=4, which cut int1's offset sigma

@@ -104,6 +104,18 @@ Switches
   at the P1D rise, from the charge that the clock edge couples onto the boost
   capacitor, and the P1D drivers themselves overshoot the rails by 18 to
   32 mV at ss_cold.
+- At the P1D rise PGATE of tabis_sw1 rose over VDD through 1.7 fF of P1D
+  wiring and the overlaps of MU and MK while MU held it, and CTOP rose with
+  the charge that PGATE dumps on CBOT (1.0117 times VDD at tt with the
+  settle bench's input step left out).  A 20 fF capacitor from PGATE to VDD
+  kept PGATE from following CBOT in phase 1 (1.154 times VDD, schematic,
+  tt).  One from PGATE to CBOT brought the P1D-rise part to 1.0088.  MK
+  gated by P1 brought it to 1.0039 but drained the boost capacitors during
+  the 3.5 ns lag between P1 and P1D, which cut the gate drive by 0.13 V in
+  sw1 and 0.37 V in sw2.  A weaker P1D driver (1.0087), 5 kohm in series
+  with P1D (1.0102) and a wider MU (1.0066, but 1.0118 in sw2) helped too
+  little.  None is kept (settle bench, tt, int1 extracted, 2026-12-24), and
+  the stress row stays open.
 
 Comparator, clock generator and sequencer
 -----------------------------------------
@@ -256,6 +268,9 @@ Benches
 - The command decks of the quarter and model benches missed the
   sequencer's kit cells, which the sign-off netlist of a command bench does
   not carry.  The decks include the kit's cell library after that netlist.
+- The noise referral took the Cs1 top-plate stray as 9 fF where the
+  extraction has 46.7 fF, so OTA1's figures read 7 % low.  The noise bench
+  now reads Cs1 and its stray from int1's extracted netlist.
 
 Model and characterisation
 --------------------------

@@ -110,8 +110,11 @@ drawn cell assembled from its children without their estimated wire loads.
 signoff/tabis_int1.toml checks DRC (KLayout deck and Magic's full rules),
 LVS and the capacitance-only extraction, and runs the settle bench on it.
 In signoff/tabis.toml every bench that instantiates tabis_int1 simulates it
-extracted; the noise and stability benches run OTA1 and CMFB1 from their
-schematics. `make plots` redraws the picture above from the GDS.
+extracted. The noise bench runs OTA1 and CMFB1 from their schematics, and
+the stability bench runs them from their schematics with the extracted
+capacitors and dummies of OTA1's and int1's summing, top-plate, output and
+CMC nets (layout/ota1_loads.py). `make plots` redraws the picture above
+from the GDS.
 
 ## Results
 
