@@ -379,6 +379,11 @@ run.
      - moderate
      - tone.py runs an ideal loop (meas/loop.py) on the bench's own clock
        times and input and prints ``ideal_sinad_db`` and ``sinad_loss_db``.
+       A single ideal run moves between 57.3 and 61.7 dB with 10 uV rms of
+       input noise, so the reference is the median of 64 fixed-seed runs
+       with that dither, printed with their range.  At tt the circuit gives
+       57.9 dB against 59.3 dB (57.3 to 62.3), a loss of 1.4 dB
+       (``signoff sim ... tone --corner tt``, 2026-12-24, int1 extracted).
      - ``tone_sinad_loss`` row, at most 3 dB at tt;
        tests/test_modulator_benches.py plants 40 wrong bits.
    * - 34

@@ -33,7 +33,8 @@ def datavalid_record():
 BENCHES = {
     "mean": (["300e-6"], "modulator.txt", quarter_record,
              {"plain_mean", "corrected_mean", "error_pct", "cpu_s_per_clock"} | LOST_STATE),
-    "tone": ([], "modulator.txt", tone_record, {"amplitude_fs", "offset_fs", "sinad_db", "ideal_sinad_db", "sinad_loss_db",
+    "tone": ([], "modulator.txt", tone_record, {"amplitude_fs", "offset_fs", "sinad_db", "ideal_sinad_db", "ideal_sinad_min_db",
+                                                 "ideal_sinad_max_db", "sinad_loss_db",
                                                  "cpu_s_per_clock"} | LOST_STATE),
     "datavalid": ([], "datavalid.txt", datavalid_record,
                   {"time_us", "cm_error_mv", "cm1_v", "cm2_v", "ota1_input_cm_v", "ota2_input_cm_v",

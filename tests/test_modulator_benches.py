@@ -195,9 +195,22 @@ def test_tone_against_ideal_loop_on_the_same_clocks():
     output, ends = decimate.sinc3(ideal[tone.SETTLE:].astype(float), tone.RATIO)
     keep = ends >= tone.FILL
     amplitude, _, residual = decimate.sine_fit(output[keep], 1.0 / tone.PERIOD, ends[keep] - 46.5)
-    assert figures["ideal_sinad_db"] == pytest.approx(decimate.sinad_db(amplitude, residual), abs=1e-6)
+    plain = decimate.sinad_db(amplitude, residual)
+    assert figures["ideal_sinad_min_db"] - 0.5 < plain < figures["ideal_sinad_max_db"] + 0.5
+    assert figures["ideal_sinad_min_db"] <= figures["ideal_sinad_db"] <= figures["ideal_sinad_max_db"]
+    assert 1 < figures["ideal_sinad_max_db"] - figures["ideal_sinad_min_db"] < 8
+    assert 55 < figures["ideal_sinad_db"] < 66
     assert figures["sinad_loss_db"] == pytest.approx(figures["ideal_sinad_db"] - figures["sinad_db"], abs=1e-9)
-    assert abs(figures["sinad_loss_db"]) < 3
+
+
+def test_ideal_reference_follows_the_input():
+    falls = clock_edges(TONE_CLOCKS)[1][VALID:VALID + tone.SETTLE + tone.FILL + tone.PERIOD] + RAMP / 2
+    # a quarter of the amplitude costs 9 dB on a record this short, where quantisation noise alone would give 12
+    full = np.median(tone.ideal_sinad(sine(falls)))
+    quarter = np.median(tone.ideal_sinad(sine(falls) / 4))
+    assert 6 < full - quarter < 15
+    with pytest.raises(ValueError):
+        tone.ideal_sinad(np.full(falls.size, np.nan))
 
 
 def test_tone_loss_grows_with_wrong_bits():
