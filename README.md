@@ -187,13 +187,17 @@ Outside CI, on 2026-12-24, on the design of the CI run above:
   In the first run the stability bench's operating point failed at those
   two ff, -40 C crossings (doc/failures.rst); the table is from the rerun
   with the mended deck.
-- `make mismatch` (30 seeds at tt and at ss_cold, int1 extracted, 116
-  minutes on 8 cores) gave at tt a mean of -0.002 % FS and sigma 0.078 %
-  FS (95 % upper bound 0.104), mean ± 3 sigma -0.23 to +0.23 % FS, samples
-  -0.17 to +0.15 % FS; at ss_cold a mean of -0.002 % FS and sigma 0.077 %
-  FS (95 % upper bound 0.104), mean ± 3 sigma -0.23 to +0.23 % FS, samples
-  -0.16 to +0.15 % FS. No sample lost a decision. The design before the
-  pair went to 500 um² gave sigma 0.129 % FS over the same 30 seeds at tt.
+- `make mismatch` (30 seeds at tt and at ss_cold, int1 extracted from its
+  layout before the redraw described above, quarter and mean decks on
+  trapezoidal integration, 2026-12-24) gave at tt a mean of -0.002 % FS and
+  sigma 0.078 % FS (95 % upper bound 0.104), mean ± 3 sigma -0.23 to
+  +0.23 % FS, samples -0.16 to +0.15 % FS; at ss_cold a mean of -0.002 %
+  FS and sigma 0.077 % FS (95 % upper bound 0.103), mean ± 3 sigma -0.23 to
+  +0.23 % FS, samples -0.16 to +0.15 % FS. No sample lost a decision, and
+  no decision differed in sign from v2 (204 to 224 of 288 clocks checked
+  in each sample). The same seeds on Gear integration at a 5 ns step gave
+  the same spread within 0.001 % FS. The design before the pair went to
+  500 um² gave sigma 0.129 % FS over the same 30 seeds at tt.
 
 The datasheet, doc/datasheet.rst, gathers the ports, the operating
 conditions and these results with the model's figures.
