@@ -4,9 +4,13 @@
 # Each row lists its devices left to right, then its channel's tracks from the bottom up. Devices
 # right of a row's centre are drawn mirrored. {pair FLIP CELLS A B} draws A and B interdigitated in
 # one of CELLS generator cells (ABBA..., BAAB... with FLIP 1); a second cell names B first, so that
-# the two halves are mirror images, and "mirrored" mirrors a centre item. A track {P N} carries P on
-# the left half and N on the right; VSS tracks are shields, and the highest one takes VSS pins.
-# A device added to a child cell goes into one row here, and its nets into that row's tracks.
+# the two halves are mirror images, and "mirrored" mirrors a centre item. A cell of one finger each
+# (AB) needs its mirror with FLIP 1 to share the centroid; the two sink rows name XMSP first and
+# the upper one is mirrored, for the same reason. A track {P N} carries P on the left half and N
+# on the right; VSS tracks are shields, and the highest one takes VSS pins.
+# A device added to a child cell goes into one row here, and its nets into that row's tracks
+# (a capacitor from PGATE to VDD in tabis_sw1 would go in the second row, beside XMUP and XMUN,
+# whose channel already carries both nets).
 set floorplan {
     {xsw.XMRNP xsw.XMORPN xsw.XMSP xsw.XMTP xsw.XMGP xsw.XMEP xsw.XMFP xsw.XMDP xsw.XMKP
      xsw.XMKN xsw.XMDN xsw.XMFN xsw.XMEN xsw.XMGN xsw.XMTN xsw.XMSN xsw.XMORNN xsw.XMRNN}
@@ -34,13 +38,14 @@ set floorplan {
     {xota.XMLP xota.XMCPP xota.XMT xota.XMCPN xota.XMLN}
     {VBP VDD {xota/GP xota/GN} VBPC {O1P O1N} xota/TAIL}
 
-    {xota.XMRS xota.XMDS xota.XMCNP {pair 0 1 xota.XMSCP xota.XMSCN} xota.XMCNN xota.XMDC xota.XMRC}
+    {xota.XMRS xota.XMDS xota.XMCNP {pair 0 2 xota.XMSCP xota.XMSCN} {pair 1 2 xota.XMSCN xota.XMSCP}
+     xota.XMCNN xota.XMDC xota.XMRC}
     {VSS CMC VSS VBP VDD xota/VBN1 VSS xota/VBNC1 xota/FP {O1P O1N} xota/FN}
 
     {{pair 0 2 xota.XMSP xota.XMSN}}
     {xota/VBN1 VSS xota/FP xota/FN}
 
-    {{pair 0 2 xota.XMSN xota.XMSP mirrored}}
+    {{pair 0 2 xota.XMSP xota.XMSN mirrored}}
     {xota/VBN1 VSS xota/FN xota/FP}
 
     {xsw.XMTRP xsw.XMTXP xsw.XMXRP {pair 0 2 xota.XMIP xota.XMIN} {pair 0 2 xota.XMIN xota.XMIP}
@@ -92,6 +97,8 @@ set trunk_columns {
     VSS P1 VSS P1B VSS P1D VSS P1DB VSS P2 VSS P2B VSS DPP_B VSS DPN VSS RST VSS RSTB VSS
     B1P xsw/BOOSTP xsw/CBOTP xsw/CTOPP
 }
+# The end fingers of the pair cells, gates on the pair's body
+set pair_dummies {xota.XMDIP xota.XMDIN xota.XMDSP xota.XMDSN xota.XMDMP xota.XMDMN}
 # A pin of one of these nets takes the outer slot beside its device
 set shielded {X1P X1N T1P T1N CMC xsw/PULLP xsw/PULLN xcmfb/RAP xcmfb/RAN xcmfb/RBP xcmfb/RBN}
 
@@ -290,7 +297,7 @@ proc mos_draw {x y name model params w l nf pitch y0 gate_to_contact x_gate x_ev
     rect m1 [expr {$x + $x_odd - 0.16}] [expr {$y_bar - 0.16}] [expr {$last_odd + 0.115}] [expr {$y_bar + 0.16}]
 }
 
-# Matched pair in one generator cell: a shorted dummy finger at each end.
+# Matched pair in one generator cell: a dummy finger at each end, its gate on the body ring.
 # Fingers are halved where nf does not divide among the cells.
 proc pair_shape {flip cells name_a name_b} {
     global devices pin_pitch
@@ -325,7 +332,7 @@ proc pair_shape {flip cells name_a name_b} {
     set pins [list [list $gate_a $x_ga $y_top m2] [list $gate_b $x_gb -$y_top m2] \
                   [list $tail $x_tail $strap m2] [list $drain_a $x_da 0 m2] [list $drain_b $x_db -$strap m2] \
                   [list $body $rx 0 m1]]
-    set params [dict merge [sky130::${model}_defaults] [dict create w $unit_w l $l nf $fingers viagr 100]]
+    set params [dict merge [sky130::${model}_defaults] [dict create w $unit_w l $l nf $fingers viagl 100 viagr 100]]
     set draw [list pair_draw [lindex [split $name_a .] end]_[incr ::pair_cells] $model $params $unit_w $pitch $fingers \
                   $order $strap $y_top $xs $l $gate_to_contact $rx]
     set extent [expr {$ry + $well}]
@@ -367,11 +374,10 @@ proc pair_draw {x y name model params w pitch fingers order strap y_top xs l gat
     rect m2 [expr {$x + $x_ga - 0.2}] [expr {$y + $y_top - 0.16}] [expr {[dict get $last a] + 0.16}] [expr {$y + $y_top + 0.16}]
     rect m2 [expr {$x + $x_gb - 0.2}] [expr {$y - $y_top - 0.16}] [expr {[dict get $last b] + 0.16}] [expr {$y - $y_top + 0.16}]
 
-    # dummy gates to their outer column
-    foreach {column finger} [list 0 0 $fingers [expr {$fingers - 1}]] {
-        set xc [expr {$first + $column * $pitch}]
-        set xf [expr {$first + ($finger + 0.5) * $pitch}]
-        rect m1 [expr {min($xc - 0.115, $xf)}] [expr {$y + $w / 2.0 - 0.1}] [expr {max($xc + 0.115, $xf)}] [expr {$y + $y_pad + 0.115}]
+    # dummy gates out to the body ring on either side
+    foreach side {-1 1} {
+        set xf [expr {$x + $side * ($fingers - 1) * $pitch / 2.0}]
+        rect m1 [expr {$x + $side * $rx}] [expr {$y + $y_pad - 0.115}] [expr {$xf - $side * ($l / 2.0 - 0.02)}] [expr {$y + $y_pad + 0.205}]
     }
 }
 
@@ -471,6 +477,11 @@ dict for {prefix count} $unit_count {
     set units [lsearch -all -inline -glob [dict keys $devices] ${prefix}*]
     if {[llength $units] != $count} { error "$prefix: [llength $units] in the netlist, $count in the array" }
     lappend placed {*}$units
+}
+foreach name $pair_dummies {
+    lassign [dict get $devices $name nets] drain gate source body
+    if {$drain ne $source || $gate ne $body} { error "$name is no dummy with its gate on the body" }
+    lappend placed $name
 }
 foreach name [dict keys $devices] {
     if {$name ni $placed} { error "$name is in no row" }
