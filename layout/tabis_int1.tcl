@@ -111,11 +111,11 @@ set grid 0.005
 set track_pitch 0.9
 set pin_pitch 0.8
 set slot_gap 0.6
-set diode_band 1.0
+set diode_band 6.0
 
 # NETLISTS
 # Devices of the children, named child.device, with their nodes on int1's nets; a child's own
-# node becomes child/NODE. Devices of int1's own are named top.device.
+# node becomes child/NODE. The antenna diodes are int1's own devices, named top.device.
 proc deck_lines {file} {
     set handle [open $file]
     set lines {}
@@ -423,6 +423,14 @@ proc cap_draw {x y name params half mirror x_top x_bottom y_via} {
     }
 }
 
+# Antenna diode under a pin's trunk, its cathode up to metal3
+proc diode_draw {x y name side} {
+    set params [dict merge [sky130::sky130_fd_pr__diode_pw2nd_05v5_defaults] [dict create w $side l $side]]
+    place_cell sky130_fd_pr__diode_pw2nd_05v5 $name $params $x $y
+    via1_at $x $y
+    via2_at $x $y
+}
+
 # SHAPES OF EVERY ROW
 proc row_shapes {names} {
     global devices placed
@@ -483,8 +491,9 @@ foreach name $pair_dummies {
     if {$drain ne $source || $gate ne $body} { error "$name is no dummy with its gate on the body" }
     lappend placed $name
 }
+set diodes [lsearch -all -inline -glob [dict keys $devices] top.*]
 foreach name [dict keys $devices] {
-    if {$name ni $placed} { error "$name is in no row" }
+    if {$name ni $placed && $name ni $diodes} { error "$name is in no row" }
 }
 
 # HORIZONTAL PLACEMENT
@@ -643,6 +652,17 @@ foreach {net xt} $labels {
     box values [on_grid [expr {$xt - 0.2}]] 0 [on_grid [expr {$xt + 0.2}]] 0.4
     label $net c met3
     port make [expr {[lsearch -exact $top_ports $net] + 1}]
+}
+
+# ANTENNA DIODES
+# The clock and reset trunks feed only gates, so each pin gets a diode under its trunk label,
+# in two staggered rows since the diodes are wider than a trunk pitch.
+foreach name $diodes index [lsearch -all $diodes *] {
+    lassign [dict get $devices $name nets] anode pin
+    if {$anode ne "VSS"} { error "$name: anode on $anode" }
+    set xt [dict get $labels $pin]
+    set side [expr {sqrt([dict get $devices $name area])}]
+    diode_draw $xt [expr {1.7 + ($index % 2) * 2.6}] [string range $name 4 end] $side
 }
 
 # lower left corner to the origin
