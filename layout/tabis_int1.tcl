@@ -655,14 +655,14 @@ foreach {net xt} $labels {
 }
 
 # ANTENNA DIODES
-# The clock and reset trunks feed only gates, so each pin gets a diode under its trunk label,
-# in two staggered rows since the diodes are wider than a trunk pitch.
-foreach name $diodes index [lsearch -all $diodes *] {
+# The clock and reset trunks feed only gates, so each pin gets a diode under its trunk label.
+# The diodes are wider than a trunk pitch, so neighbouring clock columns alternate between two rows.
+foreach name $diodes {
     lassign [dict get $devices $name nets] anode pin
     if {$anode ne "VSS"} { error "$name: anode on $anode" }
-    set xt [dict get $labels $pin]
+    set column [lindex [dict get $trunks [expr {[net_side $pin] eq "N" ? [mirror_net $pin] : $pin}]] 0]
     set side [expr {sqrt([dict get $devices $name area])}]
-    diode_draw $xt [expr {1.7 + ($index % 2) * 2.6}] [string range $name 4 end] $side
+    diode_draw [dict get $labels $pin] [expr {1.7 + ($column / 2 + 1) % 2 * 2.6}] [string range $name 4 end] $side
 }
 
 # lower left corner to the origin
