@@ -16,7 +16,7 @@ feedback capacitors (Cf1) a side, a switched-capacitor CMFB and bootstrapped
 input switches.  The second integrator is a first-cut copy at half current.
 A StrongARM comparator with an SR latch decides at the end of phase 2, and a
 sequencer of kit standard cells handles power-down, reset and data-valid.
-Only int1 is drawn so far (237 x 410 um).  The design is described in the
+Only int1 is drawn so far (237 x 405 um).  The design is described in the
 README and the cells in doc/cells.rst.
 
 Sources of the figures
@@ -574,7 +574,7 @@ from the run named under Model figures.
 
 .. figure:: tabis_int1_layout.png
 
-   int1 as drawn by layout/tabis_int1.tcl, 237 x 410 um, pictured from
+   int1 as drawn by layout/tabis_int1.tcl, 237 x 405 um, pictured from
    build/gds/tabis_int1.gds by ``make plots``.
 
 Limitations

@@ -339,70 +339,39 @@ run.
        flicker source).
      - tests/test_model.py checks the source's mean, variance and
        non-integer values, and the flicker's slope and level.
-   * - 26
-     - The metal3 clock and reset trunks of int1 feed only gates and exceed
-       Magic's antenna ratio of 400 (RST 1,608, P1 852, P2B 524 and three
-       more).
+   * - 37
+     - Without a step term an a1 error bends c1 and c2 and is hidden.
      - serious
-     - A kit diode_pw2nd_05v5 of 0.64 um² under each of the 12 clock and
-       reset pins, in int1's schematic.
-     - benches/antenna.py, bench ``int1`` of signoff/tabis_int1.toml, and
-       the ``int1_antenna`` row at 0 (0 violations, six before, signoff run
-       of 2026-12-24); tests/test_antenna.py.
-   * - 27
-     - Dummy gates were tied to the folding nodes, about 450 fF each and
-       42 fF more on FP than on FN, and the stability bench's int1 loops
-       saw none of the layout.
+     - The fit has c3·step and c4·y, and c2 - c1 is checked against
+       (Cs1 + Ct)/Cf1 from the extracted netlist within 5 % (0.2742
+       against 0.2722 at tt, Ct the 46.7 fF top-plate stray).
+     - The model bench fails on the ratio at every corner;
+       tests/test_characterise.py plants an a1 error.
+   * - 38
+     - The corrected mean is nearly an identity of the loop, so the 0.5 %
+       FS agreement row passes almost any model.
+     - serious
+     - The quarter bench replays each window clock's transistor state, step
+       and decision through the model's own int1 step.
+     - ``model_v1_rms`` row, 20 uV at every corner.
+   * - 39
+     - The starved-OTA1 fault aimed at the locked SNDR row would rerun four
+       corners, and a patch built from netlists alone leaves the extracted
+       OTA1 unstarved.
+     - serious
+     - The patch tests/faults/starved_ota1.patch is aimed at the project
+       row ``sndr_peak_tt`` and built with ``make netlists layout``, so the
+       extracted tail is the starved one.  At a tenth of its tail current
+       OTA1 does not amplify, the model bench stops on its DC sweep, and a
+       bench that stops is no catch, so the fault is not in the fault list.
+     - Open in signoff/pending (fault check run of 2026-12-24).
+   * - 40
+     - The model's OTA noise had no sampled thermal part.
      - moderate
-     - Dummy gates go to their device's body and the dummies are in OTA1's
-       schematic; MSCP/MSCN are two mirrored cells.  The stability bench
-       gives OTA1 and int1's wired nets the extracted capacitors, written
-       by layout/ota1_loads.py through make.
-     - Extracted dummy gate on FP and FN 338 and 314 um² before, none
-       after; FP - FN wiring 4.45 fF before, -0.50 fF after
-       (``python3 -m meas.wiring``).  Stability at tt with the extracted
-       loads: int1 83.1 deg, hold loop 82.1 deg, CM 88.0 deg (85.4, 84.6
-       and 86.9 before; ``signoff sim``, 2026-12-24).
-   * - 28
-     - Besides the settle bench's input step, PGATE of tabis_sw1 overshoots
-       VDD at every P1D rise through the feedthrough of MU and MK.
-     - moderate
-     - Open.  Without the step the P1D rise reads 1.009 to 1.014 times VDD
-       over the four corners.  A capacitor from PGATE to VDD or to CBOT and
-       MK gated by P1 were tried (doc/failures.rst); none closes the row
-       without weakening the switch.
-     - ``bootstrap_stress_ratio`` in signoff/pending.
-   * - 29
-     - The finger merge moved turned fingers' junction area between nets.
-     - moderate
-     - Areas and perimeters of turned fingers are swapped.
-     - tests/test_merge_fingers.py, unequal areas in both orders.
-   * - 30
-     - The fixed sinks' rows read SP SN SN SP SP SN, centroids 4.1 um apart.
-     - moderate
-     - The upper row starts with XMSP and is mirrored.
-     - Centroids from Magic's flattened extraction coincide at 112.478 um
-       (a one-off reading of 2026-12-24, no committed script).
-   * - 31
-     - The layout script had grown into a netlist-driven router and track
-       packer.
-     - moderate
-     - A fixed floorplan, named tracks and trunk columns and an explicit
-       list of mirror pairs (678 lines against 860, not the half aimed
-       at).
-     - The rewrite's first commit extracts within 0.03 aF of the old
-       drawing; DRC, LVS and the open-Cs1 fault pass; summing nodes 0.9 fF
-       and outputs 1.3 % from their mirrors; the worst clock couplings are
-       unchanged and four clock pairs rose by 5 to 6 aF.
-   * - 32
-     - The noise referral took the Cs1 top-plate stray as 9 fF where the
-       extraction has about 50 fF, and cases 10 and 11 gave the wrong gm
-       ratios.
-     - moderate
-     - The noise bench reads Cs1 and its stray from int1's extraction
-       (referral 1.089), and cases 10 and 11 are corrected.  No redesign.
-     - The noise bench at every corner prints ``ota1_referral`` and
-       ``cs1_top_stray_ff``; tests/test_noise.py.
+     - Each OTA's per-sample white variance is the OSR times the sum of its
+       in-band white and sampled thermal powers from ``.noise``.
+     - The model bench prints each contribution.
+
    * - 33
      - Sixteen sinc3 outputs over one period limit an ideal loop to 57.4 to
        66.2 dB over the start phase, so the tone row alone says little about
@@ -443,39 +412,6 @@ run.
      - The stale limitation is removed, and the noise table carries every
        part of the total.  ``.ci/run`` checks for magic among its tools.
      - Read again with the README of this run.
-   * - 37
-     - Without a step term an a1 error bends c1 and c2 and is hidden.
-     - serious
-     - The fit has c3·step and c4·y, and c2 - c1 is checked against
-       (Cs1 + Ct)/Cf1 from the extracted netlist within 5 % (0.2742
-       against 0.2722 at tt, Ct the 46.7 fF top-plate stray).
-     - The model bench fails on the ratio at every corner;
-       tests/test_characterise.py plants an a1 error.
-   * - 38
-     - The corrected mean is nearly an identity of the loop, so the 0.5 %
-       FS agreement row passes almost any model.
-     - serious
-     - The quarter bench replays each window clock's transistor state, step
-       and decision through the model's own int1 step.
-     - ``model_v1_rms`` row, 20 uV at every corner.
-   * - 39
-     - The starved-OTA1 fault aimed at the locked SNDR row would rerun four
-       corners, and a patch built from netlists alone leaves the extracted
-       OTA1 unstarved.
-     - serious
-     - The patch tests/faults/starved_ota1.patch is aimed at the project
-       row ``sndr_peak_tt`` and built with ``make netlists layout``, so the
-       extracted tail is the starved one.  At a tenth of its tail current
-       OTA1 does not amplify, the model bench stops on its DC sweep, and a
-       bench that stops is no catch, so the fault is not in the fault list.
-     - Open in signoff/pending (fault check run of 2026-12-24).
-   * - 40
-     - The model's OTA noise had no sampled thermal part.
-     - moderate
-     - Each OTA's per-sample white variance is the OSR times the sum of its
-       in-band white and sampled thermal powers from ``.noise``.
-     - The model bench prints each contribution.
-
    * - 41
      - At a 5 mV threshold the v2 sign count fails a correct circuit, since
        the comparator's offset sigma is near 10 mV.

@@ -362,22 +362,3 @@ Layout
 - The resized OTA1's first tail fingers (39.6 um wide) failed ``LU.3``,
   the distance from p-diffusion to the nearest n-tap.  Fingers under about
   28 um keep it.
-- Tying the pair's and sinks' dummy gates to their bodies failed LVS (30
-  against 26 nfet_01v8), because only fully shorted dummies are dropped.
-  The dummies are now drawn in OTA1's schematic, and the layout script
-  checks that each has drain on source and gate on body.
-- The first antenna bench read no violations on a layout with six, because
-  Magic prints them only in its debug mode and on stderr.  The bench sets
-  debug and reads both streams in order, and the six-violation log is a
-  test case.
-- Antenna diodes in one row on the 1.8 um trunk pitch overlapped (30 Magic
-  DRC markers) and coupled neighbouring clocks by up to 0.46 fF.  They
-  alternate between two rows by trunk column.
-- Magic's own ext2spice writes a diode's area in the kit standard cells'
-  units (6.4e+11), which ngspice reads as a 0.6 mF diode.  The schematic
-  gives um² (0.64), as ``signoff extract`` writes.
-- The finger merge summed each finger's drain area onto the first finger's
-  drain even where that finger was turned round, which moved junction
-  area between nets (VDD 18 um² short, VBN1 35 % over).  Turned fingers
-  now have their areas and perimeters swapped, and the merged netlist
-  carries each net's junction area as the unmerged extraction does.

@@ -90,30 +90,18 @@ int1 step.
 
 int1 (OTA1, CMFB1, the switches and the capacitor array) is drawn by a
 Magic Tcl script, layout/tabis_int1.tcl, on the kit's device generators. The
-script has a fixed floorplan: each row lists its devices and the named
-tracks of its channel, and a table gives every trunk column. Sizes and
-terminals are read from the cells' netlists, and a device missing from the
-floorplan stops the script. The P and N halves are mirror images, with P
-trunks on the left and N trunks on the right. The input pair, the fixed
-folding sinks and the CMFB-controlled sinks are each interdigitated on one
-common centroid. The end dummies have their gates on their device's body
-(TAIL for the pair, VSS for the sinks) and are part of OTA1's schematic.
-Cs1 and Cf1 form one common-centroid array of 40 MIM units inside a ring of
-30 dummies. The summing nodes, the Cs1 top plates, the CMFB's switched
-nodes, CMC and the bootstraps' pull nodes run between VSS shield tracks,
-and every clock and reset line runs between VSS shields too, in its tracks
-and in its own trunk columns. Each clock and reset pin has a kit antenna
-diode (diode_pw2nd_05v5, 0.8 x 0.8 um) under its trunk. In `signoff
-extract` of the committed layout (capacitance only, 2026-12-24) the summing
-nodes differ from their mirrors by 0.9 fF of 340 fF, the outputs by 1.3 %
-and the folding nodes by 0.5 fF. Every clock couples at most 0.85 fF onto
-those nodes (P1DB onto the pull nodes) and at most 0.68 fF onto another
-clock (P2 onto RST). The cell is 237 x 410 um.
-
-signoff runs no antenna rules, so the `int1` bench of
-signoff/tabis_int1.toml runs Magic's antennacheck on the flattened cell,
-and the project row int1_antenna holds its violations at 0 (six metal3
-ratios of 450 to 1,608 over the limit of 400 before the diodes).
+script reads every size from the cells' netlists, so a resized device needs
+no redrawing. The P and N halves are mirror images, with P trunks on the
+left and N trunks on the right. The input pair and the folding sinks are
+interdigitated with dummies on one common centroid. Cs1 and Cf1 form one
+common-centroid array of 40 MIM units inside a ring of 30 dummies. The
+summing nodes, the Cs1 top plates, the CMFB's switched nodes, CMC and the
+bootstraps' pull nodes run between VSS shield tracks, and every clock and
+reset line runs between VSS shields too, in its tracks and in its own trunk
+columns. In `signoff extract` of the committed layout (capacitance only)
+every clock couples at most 0.85 fF onto those nodes (P1DB onto the pull
+nodes, P2 0.84 fF onto CMC), the same onto both halves, and at most 0.7 fF
+onto another clock. The cell is 237 x 405 um.
 
 ![int1 layout](doc/tabis_int1_layout.png)
 
