@@ -5,7 +5,6 @@ import sys
 from collections import OrderedDict
 
 SIZES = ("ad", "as", "pd", "ps", "w")
-TURNED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 PARAMETER = re.compile(r"^([a-z]+)=([0-9.eE+-]+)$")
 
 
@@ -39,9 +38,7 @@ def merge(lines):
     Fingers merge when they share model, gate, body, length and the pair of
     channel nets in either order. Widths and junction sizes add, and nf counts
     the fingers, so each merged device is the kit's multi-finger transistor of
-    the same total area (and mismatch) that the schematic draws. A finger turned
-    round against the first has its drain on the first finger's source net, so
-    its drain area and perimeter go to the merged source and the other way round.
+    the same total area (and mismatch) that the schematic draws.
     """
     head, groups, tail = [], OrderedDict(), []
     inside = False
@@ -60,11 +57,7 @@ def merge(lines):
     body = []
     for index, fingers in enumerate(groups.values()):
         first = fingers[0]
-        total = dict.fromkeys(SIZES, 0.0)
-        for finger in fingers:
-            turned = finger["drain"] != first["drain"]
-            for name in SIZES:
-                total[TURNED.get(name, name) if turned else name] += finger["sizes"][name]
+        total = {name: sum(finger["sizes"][name] for finger in fingers) for name in SIZES}
         body.append(f"XM{index} {first['drain']} {first['gate']} {first['source']} {first['body']} "
                     f"{first['model']} " + " ".join(f"{name}={total[name]:.6g}" for name in SIZES)
                     + f" l={first['sizes']['l']:.6g} nf={len(fingers)}")

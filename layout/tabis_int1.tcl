@@ -1,62 +1,31 @@
-# First integrator of TABIS: fixed floorplan and named routes, device sizes from the netlists
+# First integrator of TABIS, drawn from its netlists by rows and routing channels
 
-# FLOORPLAN, BOTTOM ROW FIRST
-# Each row lists its devices left to right, then its channel's tracks from the bottom up. Devices
-# right of a row's centre are drawn mirrored. {pair FLIP CELLS A B} draws A and B interdigitated in
-# one of CELLS generator cells (ABBA..., BAAB... with FLIP 1); a second cell names B first, so that
-# the two halves are mirror images, and "mirrored" mirrors a centre item. A cell of one finger each
-# (AB) needs its mirror with FLIP 1 to share the centroid; the two sink rows name XMSP first and
-# the upper one is mirrored, for the same reason. A track {P N} carries P on the left half and N
-# on the right; VSS tracks are shields, and the highest one takes VSS pins.
-# A device added to a child cell goes into one row here, and its nets into that row's tracks
-# (a capacitor from PGATE to VDD in tabis_sw1 would go in the second row, beside XMUP and XMUN,
-# whose channel already carries both nets).
-set floorplan {
+# ROWS, BOTTOM TO TOP
+# Devices are named by instance path; W, L and nf come from build/spice at run time.
+# {pair FLIP CELLS A B} draws A and B interdigitated, split over CELLS generator cells; a
+# cell with FLIP 1 exchanges A and B, so two cells of opposite FLIP share one centroid. The second
+# cell of a pair names B first instead, which keeps that finger order and puts each strap on the other
+# side; "mirrored" draws a centre item mirrored.
+set rows {
     {xsw.XMRNP xsw.XMORPN xsw.XMSP xsw.XMTP xsw.XMGP xsw.XMEP xsw.XMFP xsw.XMDP xsw.XMKP
      xsw.XMKN xsw.XMDN xsw.XMFN xsw.XMEN xsw.XMGN xsw.XMTN xsw.XMSN xsw.XMORNN xsw.XMRNN}
-    {VSS {xsw/PULLP xsw/PULLN} VSS {B1P B1N} VREFN VSS {O1P O1N} VCM {xsw/BOOSTP xsw/BOOSTN} {INP INN}
-     {xsw/CBOTP xsw/CBOTN} {xsw/CTOPP xsw/CTOPN} {xsw/GFOOTP xsw/GFOOTN} VDD {xsw/PGATEP xsw/PGATEN}
-     VSS {DPN DNN} VSS RST VSS P1DB VSS P1D VSS}
-
     {xsw.XMCP xsw.XMPP xsw.XMUP xsw.XMHP xsw.XMRPP xsw.XMORPP
      xsw.XMORNP xsw.XMRPN xsw.XMHN xsw.XMUN xsw.XMPN xsw.XMCN}
-    {VSS {xsw/PULLP xsw/PULLN} VSS {xsw/BOOSTP xsw/BOOSTN} VDD {xsw/CTOPP xsw/CTOPN}
-     {xsw/PGATEP xsw/PGATEN} VREFP {B1P B1N} VCM {O1P O1N} VSS P1D VSS P1DB VSS {DPP_B DNP_B} VSS RSTB VSS}
-
     {xsw.XCBP xsw.XCGP xcmfb.XCSP xcmfb.XCRP xcmfb.XCRN xcmfb.XCSN xsw.XCGN xsw.XCBN}
-    {VSS {xsw/PULLP xsw/PULLN} VSS CMC VSS {xcmfb/RAP xcmfb/RAN} VSS {xcmfb/RBP xcmfb/RBN} VSS
-     {xsw/CBOTP xsw/CBOTN} {xsw/CTOPP xsw/CTOPN} VSS {O1P O1N}}
-
     {xcmfb.XM1AP xcmfb.XM1BP xcmfb.XM2AP xcmfb.XM2BP xcmfb.XM1CP xcmfb.XM2CP xcmfb.XMRA
      xcmfb.XMRB xcmfb.XM2CN xcmfb.XM1CN xcmfb.XM2BN xcmfb.XM2AN xcmfb.XM1BN xcmfb.XM1AN}
-    {VSS {xcmfb/RAP xcmfb/RAN} VSS {xcmfb/RBP xcmfb/RBN} VSS CMC VSS VCM VSS VDD {O1P O1N} VBN VSS
-     P1 VSS P1B VSS P2 VSS P2B VSS RST VSS RSTB VSS}
-
     {xota.XCLP xota.XCL xota.XCLN}
-    {VSS {O1P O1N}}
-
     {xota.XMLP xota.XMCPP xota.XMT xota.XMCPN xota.XMLN}
-    {VBP VDD {xota/GP xota/GN} VBPC {O1P O1N} xota/TAIL}
-
-    {xota.XMRS xota.XMDS xota.XMCNP {pair 0 2 xota.XMSCP xota.XMSCN} {pair 1 2 xota.XMSCN xota.XMSCP}
-     xota.XMCNN xota.XMDC xota.XMRC}
-    {VSS CMC VSS VBP VDD xota/VBN1 VSS xota/VBNC1 xota/FP {O1P O1N} xota/FN}
-
+    {xota.XMRS xota.XMDS xota.XMCNP {pair 0 1 xota.XMSCP xota.XMSCN} xota.XMCNN xota.XMDC xota.XMRC}
     {{pair 0 2 xota.XMSP xota.XMSN}}
-    {xota/VBN1 VSS xota/FP xota/FN}
-
-    {{pair 0 2 xota.XMSP xota.XMSN mirrored}}
-    {xota/VBN1 VSS xota/FN xota/FP}
-
+    {{pair 0 2 xota.XMSN xota.XMSP mirrored}}
     {xsw.XMTRP xsw.XMTXP xsw.XMXRP {pair 0 2 xota.XMIP xota.XMIN} {pair 0 2 xota.XMIN xota.XMIP}
      xsw.XMXRN xsw.XMTXN xsw.XMTRN}
-    {VSS {T1P T1N} VSS X1P VSS X1N VSS VREFN VSS xota/TAIL xota/FN xota/FP VSS P1 VSS P2 VSS RST VSS}
 }
 
 # CAPACITOR ARRAY
-# p, n = Cf1P, Cf1N; s, t = Cs1P, Cs1N; d = dummy. The right half mirrors the left with P and N
-# exchanged, so every capacitor's centroid is the array centre. The summing-node tracks span every
-# array row, so that X1P and X1N pass the same neighbours.
+# Letters: p, n = Cf1P, Cf1N; s, t = Cs1P, Cs1N; d = dummy. The right half is the mirror of the left
+# with P and N exchanged, and every capacitor's centroid is the array centre.
 set array_pattern {
     dddddddddd
     dpnnpnppnd
@@ -66,41 +35,20 @@ set array_pattern {
     dpnnpnppnd
     dddddddddd
 }
-set array_tracks {
-    {VSS}
-    {O1N VSS X1N VSS X1P VSS O1P VSS}
-    {O1P VSS X1P VSS X1N VSS O1N VSS}
-    {B1N VSS T1N VSS T1P VSS B1P VSS}
-    {O1P VSS X1P VSS X1N VSS O1N VSS}
-    {O1N VSS X1N VSS X1P VSS O1P VSS}
-    {VSS}
-}
 set array_units {p xcap.XCF1P n xcap.XCF1N s xcap.XCS1P t xcap.XCS1N}
 set array_side 7.76
-set full_span {X1P X1N}
-
-# NETS
-# Mirror pairs, P first; every other net is shared and has a trunk on both sides.
-set mirrors {
-    X1P X1N T1P T1N B1P B1N O1P O1N INP INN DPP_B DNP_B DPN DNN
-    xsw/PULLP xsw/PULLN xsw/BOOSTP xsw/BOOSTN xsw/CBOTP xsw/CBOTN xsw/CTOPP xsw/CTOPN
-    xsw/GFOOTP xsw/GFOOTN xsw/PGATEP xsw/PGATEN xcmfb/RAP xcmfb/RAN xcmfb/RBP xcmfb/RBN
-    xota/FP xota/FN xota/GP xota/GN
-}
-# Metal3 trunk columns from the rows outward: P and shared nets on the left, their N mirrors on
-# the right. Nets grouped in braces share a column and must have spans apart. Clock trunks run
-# between VSS trunks, and the summing nodes, Cs1 top plates, CMC, the CMFB's switched nodes and
-# the bootstraps' pull nodes run between VSS tracks in the channels.
-set trunk_columns {
-    {X1P xcmfb/RAP INP xsw/PGATEP xota/VBN1} VSS {T1P CMC VREFP} VSS O1P
-    {xcmfb/RBP VBNC xsw/PULLP xota/TAIL} VSS {VDD xota/FP} VREFN VCM VBP VBPC VBN
-    VSS P1 VSS P1B VSS P1D VSS P1DB VSS P2 VSS P2B VSS DPP_B VSS DPN VSS RST VSS RSTB VSS
-    B1P xsw/BOOSTP xsw/CBOTP xsw/CTOPP
-}
-# The end fingers of the pair cells, gates on the pair's body
-set pair_dummies {xota.XMDIP xota.XMDIN xota.XMDSP xota.XMDSN xota.XMDMP xota.XMDMN}
-# A pin of one of these nets takes the outer slot beside its device
-set shielded {X1P X1N T1P T1N CMC xsw/PULLP xsw/PULLN xcmfb/RAP xcmfb/RAN xcmfb/RBP xcmfb/RBN}
+# Trunk columns nearest the rows on the P side, mirrored on the N side; each VSS here is a shield.
+# Nets grouped in braces share a column and must have spans apart.
+set trunk_first {{X1P xcmfb/RAP} VSS {T1P CMC} VSS O1P xcmfb/RBP VSS}
+# Channel tracks of these nets get a VSS track on either side. The CMFB's own nodes are added
+# below: its refresh capacitors are small, so a few fF of clock coupling moves the common mode.
+# The bootstraps' pull nodes are shielded too, since a kick from PGATE or CTOP puts the pull
+# devices above the supply.
+set islands {X1P X1N T1P T1N CMC xsw/PULLP xsw/PULLN}
+# Clock and reset tracks go nearest the row, so their pin stubs are short. Every clock track and
+# trunk has VSS on either side, to keep the edges off the other clocks and the bias and signal lines.
+set clock_nets {P1 P1B P1D P1DB P2 P2B RST RSTB DPP_B DPN DNP_B DNN}
+set shared_nets {VDD VSS VCM CMC VREFP VREFN VBP VBPC VBNC VBN P1 P1B P1D P1DB P2 P2B RST RSTB}
 
 set spice_dir build/spice
 set top_netlist spice/tabis_int1.spice
@@ -110,13 +58,11 @@ set gds_out build/gds/tabis_int1.gds
 set grid 0.005
 set track_pitch 0.9
 set pin_pitch 0.8
+set pad2 0.4
 set slot_gap 0.6
-set diode_band 6.0
 
-# NETLISTS
-# Devices of the children, named child.device, with their nodes on int1's nets; a child's own
-# node becomes child/NODE. The antenna diodes are int1's own devices, named top.device.
-proc deck_lines {file} {
+# NETLIST READING
+proc read_deck {file} {
     set handle [open $file]
     set lines {}
     foreach line [split [read $handle] \n] {
@@ -125,67 +71,92 @@ proc deck_lines {file} {
         if {[string index $line 0] eq "+"} {
             lset lines end "[lindex $lines end] [string range $line 1 end]"
         } else {
-            lappend lines [regexp -all -inline {\S+} $line]
+            lappend lines $line
         }
     }
     close $handle
     return $lines
 }
 
-proc add_device {path words map} {
-    global devices
-    set nets {}
-    set model ""
-    set params [dict create nf 1]
-    foreach word [lrange $words 1 end] {
-        if {[string match sky130_fd_pr__* $word]} {
-            set model $word
-        } elseif {$model eq ""} {
-            lappend nets [expr {[dict exists $map $word] ? [dict get $map $word] : "[lindex [split $path .] 0]/$word"}]
-        } elseif {[regexp {^([A-Za-z]+)=([-0-9.eE+]+)$} $word - key value]} {
-            dict set params [string tolower $key] $value
+proc spice_value {text} {
+    set text [string tolower $text]
+    foreach {suffix scale} {meg 1e6 u 1 n 1e-3 m 1e-3 p 1e-6} {
+        if {[string match *$suffix $text]} {
+            return [expr {[string range $text 0 end-[string length $suffix]] * $scale}]
         }
     }
-    if {$model eq ""} { error "$path is no kit device" }
-    if {[dict exists $params m] && [dict get $params m] != 1} { error "$path: m is not drawn; repeat the instance" }
-    dict set devices $path [dict merge $params [dict create model $model nets $nets]]
+    return $text
 }
 
-set devices [dict create]
-set top_ports {}
-foreach words [deck_lines $top_netlist] {
-    set name [lindex $words 0]
-    if {[string equal -nocase [lindex $words 0] .subckt]} {
-        set top_ports [lrange $words 2 end]
-    } elseif {[string match -nocase x* $name] && [string match sky130_fd_pr__* [lindex $words 3]]} {
-        set map [dict create]
-        foreach port $top_ports { dict set map $port $port }
-        add_device top.$name $words $map
-    } elseif {[string match -nocase x* $name]} {
-        set child [lindex $words end]
-        set map [dict create]
-        foreach line [deck_lines $spice_dir/$child.spice] {
-            if {[string equal -nocase [lindex $line 0] .subckt]} {
-                foreach formal [lrange $line 2 end] actual [lrange $words 1 end-1] { dict set map $formal $actual }
-            } elseif {[string match -nocase x* [lindex $line 0]]} {
-                add_device $name.[lindex $line 0] $line $map
+# Subcircuits: name -> ports and element lines
+proc read_subckts {file} {
+    global subckts
+    set current ""
+    foreach line [read_deck $file] {
+        set words [split [regsub -all {\s+} $line " "] " "]
+        switch -glob -- [string tolower [lindex $words 0]] {
+            .subckt {
+                set current [lindex $words 1]
+                dict set subckts $current ports [lrange $words 2 end]
+                dict set subckts $current elements {}
+            }
+            .ends { set current "" }
+            x* {
+                if {$current ne ""} { dict with subckts $current { lappend elements $words } }
             }
         }
     }
 }
 
-proc mirror_net {net} {
-    global mirrors
-    set index [lsearch -exact $mirrors $net]
-    if {$index < 0} { return $net }
-    return [lindex $mirrors [expr {$index ^ 1}]]
+set subckts [dict create]
+read_subckts $top_netlist
+foreach instance [dict get $subckts tabis_int1 elements] {
+    read_subckts $spice_dir/[lindex $instance end].spice
 }
 
-proc net_side {net} {
-    global mirrors
-    set index [lsearch -exact $mirrors $net]
-    if {$index < 0} { return S }
-    return [expr {$index % 2 ? "N" : "P"}]
+# Flat device list: path -> model, nets, w, l, nf
+set devices [dict create]
+set top_ports [dict get $subckts tabis_int1 ports]
+foreach instance [dict get $subckts tabis_int1 elements] {
+    set instance_name [lindex $instance 0]
+    set child [lindex $instance end]
+    set actuals [lrange $instance 1 end-1]
+    set map [dict create]
+    foreach formal [dict get $subckts $child ports] actual $actuals { dict set map $formal $actual }
+    foreach element [dict get $subckts $child elements] {
+        set params [dict create]
+        set nets {}
+        set model ""
+        foreach word [lrange $element 1 end] {
+            if {[string first = $word] > 0} {
+                lassign [split $word =] key value
+                dict set params [string tolower $key] [spice_value $value]
+            } elseif {$model eq "" && [string match sky130_fd_pr__* $word]} {
+                set model $word
+            } elseif {$model eq ""} {
+                if {[dict exists $map $word]} {
+                    lappend nets [dict get $map $word]
+                } else {
+                    lappend nets $instance_name/$word
+                }
+            }
+        }
+        if {$model eq ""} { error "$instance_name.[lindex $element 0] is no kit device" }
+        foreach key {m mult} {
+            if {[dict exists $params $key] && [dict get $params $key] != 1} {
+                error "$instance_name.[lindex $element 0]: $key=[dict get $params $key] is not drawn; repeat the instance"
+            }
+        }
+        set nf [expr {[dict exists $params nf] ? int([dict get $params nf]) : 1}]
+        dict set devices $instance_name.[lindex $element 0] \
+            [dict create model $model nets $nets w [dict get $params w] l [dict get $params l] nf $nf]
+    }
+}
+
+foreach device [dict values $devices] {
+    foreach net [dict get $device nets] {
+        if {[string match xcmfb/* $net] && $net ni $islands} { lappend islands $net }
+    }
 }
 
 # GEOMETRY HELPERS
@@ -194,7 +165,7 @@ proc on_grid {value} {
     return [expr {round($value / $grid) * $grid}]
 }
 
-# Set while an item on the right half of a row is drawn, mirrored about its origin
+# An item on the right half of a row is drawn mirrored about its origin.
 set flip_axis ""
 
 proc rect {layer x1 y1 x2 y2} {
@@ -213,9 +184,24 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc via1_at {x y} { square m1 $x $y 0.32; square m2 $x $y 0.32; square via1 $x $y 0.26 }
-proc via2_at {x y} { square m2 $x $y 0.4; square m3 $x $y 0.4; square via2 $x $y 0.28 }
-proc via3_at {x y} { square m3 $x $y 0.4; square m4 $x $y 0.4; square via3 $x $y 0.32 }
+proc via1_at {x y} {
+    square m1 $x $y 0.32
+    square m2 $x $y 0.32
+    square via1 $x $y 0.26
+}
+
+proc via2_at {x y} {
+    global pad2
+    square m2 $x $y $pad2
+    square m3 $x $y $pad2
+    square via2 $x $y 0.28
+}
+
+proc via3_at {x y} {
+    square m3 $x $y 0.4
+    square m4 $x $y 0.4
+    square via3 $x $y 0.32
+}
 
 # Kit device with its origin at x y
 proc place_cell {generator name params x y {orientation 0}} {
@@ -230,30 +216,34 @@ proc place_cell {generator name params x y {orientation 0}} {
 }
 
 # DEVICE SHAPES
-# A shape is {left right bottom top pins draw}: extents from the origin, pins as {net x y layer}
-# with the metal that the pin has reached, and the command that draws it.
+# Each shape returns {left right bottom top pins draw}, extents relative to the origin,
+# pins as {net x y layer} with layer the metal already reached at the pin.
+
 proc mos_shape {name} {
-    global devices pin_pitch shielded
-    dict with devices $name {}
+    global devices pin_pitch islands
+    set device [dict get $devices $name]
+    dict with device {}
     set pmos [string match *pfet* $model]
     set gate_to_contact [expr {$pmos ? 0.32 : 0.275}]
     set finger_w [expr {round(double($w) / $nf / 0.01) * 0.01}]
-    # the generator puts contacts 0.145 from the gate and the guard ring 0.57 outside the outer
-    # contacts; with no bottom gate contact the device sits y0 below the origin
+    # the generator's own geometry: contacts 0.145 from the gate, guard ring 0.57 outside
+    # the outer contacts, and with no bottom gate contact the device sits y0 below the origin
     set pitch [expr {$l + 0.29}]
     set y0 [expr {-ceil(($gate_to_contact + 0.035) / 2.0 / 0.005 - 1e-6) * 0.005}]
     set rx [expr {($nf * $pitch + 1.14) / 2.0}]
     set ry [expr {($finger_w + $gate_to_contact + 0.985) / 2.0}]
     lassign $nets drain gate source body
-    # sources on the outer columns when nf is even
+    # Source on the outer columns when there are an even number of fingers
     if {$nf % 2 == 0} { set even $source; set odd $drain } else { set even $drain; set odd $source }
     set x_gate [expr {-$rx - 0.7}]
     set x_even [expr {$x_gate - $pin_pitch}]
     set x_odd [expr {$x_even - $pin_pitch}]
-    if {$even in $shielded && $odd ni $shielded} {
+    # an island terminal takes the outer pin, away from the gate's stub; with two, a pin slot
+    # is left empty beside the gate
+    if {$even in $islands && $odd ni $islands} {
         set x_odd $x_even
         set x_even [expr {$x_odd - $pin_pitch}]
-    } elseif {$even in $shielded} {
+    } elseif {$even in $islands} {
         set x_even [expr {$x_even - $pin_pitch}]
         set x_odd [expr {$x_odd - $pin_pitch}]
     }
@@ -263,58 +253,72 @@ proc mos_shape {name} {
                   [list $odd $x_odd $y_odd m1] [list $body $rx $y0 m1]]
     set well [expr {$pmos ? 0.265 : 0.085}]
     set bottom [expr {max($ry + $well, -($y_odd - 0.16))}]
-    set params [dict merge [sky130::${model}_defaults] [dict create w $finger_w l $l nf $nf botc 0 viagr 100]]
+    set params [dict merge [sky130::${model}_defaults] \
+                    [dict create w $finger_w l $l nf $nf botc 0 viagr 100]]
     set draw [list mos_draw $name $model $params $finger_w $l $nf $pitch $y0 $gate_to_contact \
-                  $x_gate $x_even $x_odd $y_odd]
+                  $x_gate $x_even $x_odd $y_gate $y_odd]
     # a mirrored neighbour may face this side with its own well
-    return [list [expr {min($x_odd, $x_even) - 0.4}] [expr {$rx + $well + ($pmos ? 0.6 : 0.1)}] \
-                $bottom [expr {$ry + $well}] $pins $draw]
+    return [list [expr {min($x_odd, $x_even) - 0.4}] [expr {$rx + $well + ($pmos ? 0.6 : 0.1)}] $bottom [expr {$ry + $well}] $pins $draw]
 }
 
-proc mos_draw {x y name model params w l nf pitch y0 gate_to_contact x_gate x_even x_odd y_odd} {
+proc mos_draw {x y name model params w l nf pitch y0 gate_to_contact x_gate x_even x_odd y_gate y_odd} {
     place_cell $model $name $params $x $y
     set y0 [expr {$y + $y0}]
     set first [expr {$x - $nf * $pitch / 2.0}]
+    set last_pad [expr {$x + ($nf - 1) * $pitch / 2.0 + $l / 2.0 - 0.02}]
     set y_pad [expr {$y0 + $w / 2.0 + $gate_to_contact}]
 
     # gate bar over the top contacts
-    rect m1 [expr {$x + $x_gate - 0.16}] [expr {$y_pad - 0.115}] \
-        [expr {$x + ($nf - 1) * $pitch / 2.0 + $l / 2.0 - 0.02}] [expr {$y_pad + 0.205}]
+    rect m1 [expr {$x + $x_gate - 0.16}] [expr {$y_pad - 0.115}] $last_pad [expr {$y_pad + 0.205}]
 
-    # even columns on a metal2 strap, odd ones down to a metal1 bar
-    set y_bar [expr {$y + $y_odd}]
-    for {set column 0} {$column <= $nf} {incr column} {
+    # even columns on a metal2 strap
+    set last_even $first
+    for {set column 0} {$column <= $nf} {incr column 2} {
         set xc [expr {$first + $column * $pitch}]
-        if {$column % 2 == 0} {
-            via1_at $xc $y0
-            set last_even $xc
-        } else {
-            rect m1 [expr {$xc - 0.115}] [expr {$y_bar - 0.16}] [expr {$xc + 0.115}] [expr {$y0 - $w / 2.0 + 0.05}]
-            set last_odd $xc
-        }
+        via1_at $xc $y0
+        set last_even $xc
     }
     rect m2 [expr {$x + $x_even - 0.2}] [expr {$y0 - 0.16}] [expr {$last_even + 0.16}] [expr {$y0 + 0.16}]
+
+    # odd columns down to a metal1 bar
+    set y_bar [expr {$y + $y_odd}]
+    set last_odd $first
+    for {set column 1} {$column <= $nf} {incr column 2} {
+        set xc [expr {$first + $column * $pitch}]
+        rect m1 [expr {$xc - 0.115}] [expr {$y_bar - 0.16}] [expr {$xc + 0.115}] [expr {$y0 - $w / 2.0 + 0.05}]
+        set last_odd $xc
+    }
     rect m1 [expr {$x + $x_odd - 0.16}] [expr {$y_bar - 0.16}] [expr {$last_odd + 0.115}] [expr {$y_bar + 0.16}]
 }
 
-# Matched pair in one generator cell: a dummy finger at each end, its gate on the body ring.
-# Fingers are halved where nf does not divide among the cells.
+# Matched pair: fingers ABBA... in each generator cell with a shorted dummy at each end,
+# BAAB... when flipped. Fingers are halved where nf does not divide among the cells.
 proc pair_shape {flip cells name_a name_b} {
     global devices pin_pitch
-    lassign [dict get $devices $name_a nets] drain_a gate_a tail body
-    lassign [dict get $devices $name_b nets] drain_b gate_b tail_b body_b
+    set device_a [dict get $devices $name_a]
+    set device_b [dict get $devices $name_b]
+    lassign [dict get $device_a nets] drain_a gate_a tail body
+    lassign [dict get $device_b nets] drain_b gate_b tail_b body_b
     foreach key {model w l nf} {
-        if {[dict get $devices $name_a $key] != [dict get $devices $name_b $key]} { error "$name_a and $name_b differ in $key" }
+        if {[dict get $device_a $key] != [dict get $device_b $key]} { error "$name_a and $name_b differ in $key" }
     }
     if {$tail_b ne $tail || $body_b ne $body} { error "$name_a and $name_b do not share source and body" }
-    dict with devices $name_a {}
+    set nf [dict get $device_a nf]
+    set l [dict get $device_a l]
+    set model [dict get $device_a model]
     set pmos [string match *pfet* $model]
     set gate_to_contact [expr {$pmos ? 0.32 : 0.275}]
     set well [expr {$pmos ? 0.265 : 0.085}]
-    set split [expr {$nf % $cells == 0 ? $nf : 2 * $nf}]
-    if {$split % $cells} { error "$name_a: nf $nf does not divide among $cells cells" }
-    set units [expr {$split / $cells}]
-    set unit_w [expr {round($w / double($split) / 0.01) * 0.01}]
+    if {$nf % $cells == 0} {
+        set units [expr {$nf / $cells}]
+        set split $nf
+    } elseif {(2 * $nf) % $cells == 0} {
+        set units [expr {2 * $nf / $cells}]
+        set split [expr {2 * $nf}]
+    } else {
+        error "$name_a: nf $nf does not divide among $cells cells"
+    }
+    set unit_w [expr {round([dict get $device_a w] / double($split) / 0.01) * 0.01}]
     if {$unit_w < 1.3} { error "$name_a: fingers of $unit_w um leave no room for three straps" }
     set fingers [expr {2 * $units + 2}]
     set pitch [expr {$l + 0.29}]
@@ -322,62 +326,81 @@ proc pair_shape {flip cells name_a name_b} {
     set ry [expr {($unit_w + 2 * $gate_to_contact + 0.33 + 0.69) / 2.0}]
     set order {}
     for {set unit 0} {$unit < 2 * $units} {incr unit} {
-        lappend order [expr {(($unit % 4 == 0 || $unit % 4 == 3) ^ $flip) ? "a" : "b"}]
+        set is_a [expr {($unit % 4 == 0 || $unit % 4 == 3) ^ $flip}]
+        lappend order [expr {$is_a ? "a" : "b"}]
     }
+    set x_gate_a [expr {-$rx - 0.7}]
     set xs {}
-    for {set k 0} {$k < 5} {incr k} { lappend xs [expr {-$rx - 0.7 - $k * $pin_pitch}] }
+    for {set k 0} {$k < 5} {incr k} { lappend xs [expr {$x_gate_a - $k * $pin_pitch}] }
     lassign $xs x_ga x_gb x_tail x_da x_db
     set strap [expr {min($unit_w / 2.0 - 0.3, 0.8)}]
     set y_top [expr {$unit_w / 2.0 + $gate_to_contact + 0.045}]
-    set pins [list [list $gate_a $x_ga $y_top m2] [list $gate_b $x_gb -$y_top m2] \
+    set y_bottom [expr {-$y_top}]
+    set pins [list [list $gate_a $x_ga $y_top m2] [list $gate_b $x_gb $y_bottom m2] \
                   [list $tail $x_tail $strap m2] [list $drain_a $x_da 0 m2] [list $drain_b $x_db -$strap m2] \
                   [list $body $rx 0 m1]]
-    set params [dict merge [sky130::${model}_defaults] [dict create w $unit_w l $l nf $fingers viagl 100 viagr 100]]
-    set draw [list pair_draw [lindex [split $name_a .] end]_[incr ::pair_cells] $model $params $unit_w $pitch $fingers \
-                  $order $strap $y_top $xs $l $gate_to_contact $rx]
+    set params [dict merge [sky130::${model}_defaults] \
+                    [dict create w $unit_w l $l nf $fingers viagr 100]]
+    set draw [list pair_draw [lindex [split $name_a .] end]$flip $model $params $unit_w $pitch $fingers \
+                  $order $strap $y_top $xs $l $gate_to_contact]
     set extent [expr {$ry + $well}]
     return [list [expr {$x_db - 0.4}] [expr {$rx + $well + ($pmos ? 0.6 : 0.1)}] $extent $extent $pins $draw]
 }
 
-proc pair_draw {x y name model params w pitch fingers order strap y_top xs l gate_to_contact rx} {
+proc pair_draw {x y name model params w pitch fingers order strap y_top xs l gate_to_contact} {
     place_cell $model $name $params $x $y
     lassign $xs x_ga x_gb x_tail x_da x_db
     set first [expr {$x - $fingers * $pitch / 2.0}]
     set y_pad [expr {$w / 2.0 + $gate_to_contact}]
 
-    # columns: the tail between unlike fingers, a drain between like ones and at the ends
+    # column nets: tail between unlike fingers, the drain between like ones
     set nets [list [lindex $order 0] [lindex $order 0]]
-    foreach this $order next [lrange $order 1 end] {
-        lappend nets {*}[expr {$next eq "" ? "$this $this" : ($this eq $next ? $this : "t")}]
+    for {set k 0} {$k < [llength $order]} {incr k} {
+        set this [lindex $order $k]
+        set next [lindex $order [expr {$k + 1}]]
+        if {$next eq ""} {
+            lappend nets $this $this
+        } elseif {$this eq $next} {
+            lappend nets $this
+        } else {
+            lappend nets t
+        }
     }
     set straps {t 1 a 0 b -1}
-    foreach column_net $nets column [lsearch -all $nets *] {
+    set ends {}
+    foreach net {t a b} { dict set ends $net $first }
+    for {set column 0} {$column <= $fingers} {incr column} {
+        set net [lindex $nets $column]
         set xc [expr {$first + $column * $pitch}]
-        via1_at $xc [expr {$y + [dict get $straps $column_net] * $strap}]
-        dict set ends $column_net $xc
+        via1_at $xc [expr {$y + [dict get $straps $net] * $strap}]
+        dict set ends $net $xc
     }
     foreach {net x_pin} [list t $x_tail a $x_da b $x_db] {
         set ys [expr {$y + [dict get $straps $net] * $strap}]
         rect m2 [expr {$x + $x_pin - 0.2}] [expr {$ys - 0.16}] [expr {[dict get $ends $net] + 0.16}] [expr {$ys + 0.16}]
     }
 
-    # gates: A on the top contacts, B on the bottom ones
-    set pad {a {0.115 0.205 1} b {0.205 0.115 -1}}
-    foreach unit $order finger [lsearch -all $order *] {
-        set xf [expr {$first + ($finger + 1.5) * $pitch}]
-        lassign [dict get $pad $unit] below above sign
-        rect m1 [expr {$xf - $l / 2.0 + 0.02}] [expr {$y + $sign * $y_pad - $below}] \
-            [expr {$xf + $l / 2.0 - 0.02}] [expr {$y + $sign * $y_pad + $above}]
-        via1_at $xf [expr {$y + $sign * $y_top}]
-        dict set last $unit $xf
+    # gates: A on the top contacts, B on the bottom ones, dummies shorted to their outer column
+    set last_a $first
+    set last_b $first
+    for {set finger 1} {$finger < $fingers - 1} {incr finger} {
+        set xf [expr {$first + ($finger + 0.5) * $pitch}]
+        if {[lindex $order [expr {$finger - 1}]] eq "a"} {
+            rect m1 [expr {$xf - $l / 2.0 + 0.02}] [expr {$y + $y_pad - 0.115}] [expr {$xf + $l / 2.0 - 0.02}] [expr {$y + $y_pad + 0.205}]
+            via1_at $xf [expr {$y + $y_top}]
+            set last_a $xf
+        } else {
+            rect m1 [expr {$xf - $l / 2.0 + 0.02}] [expr {$y - $y_pad - 0.205}] [expr {$xf + $l / 2.0 - 0.02}] [expr {$y - $y_pad + 0.115}]
+            via1_at $xf [expr {$y - $y_top}]
+            set last_b $xf
+        }
     }
-    rect m2 [expr {$x + $x_ga - 0.2}] [expr {$y + $y_top - 0.16}] [expr {[dict get $last a] + 0.16}] [expr {$y + $y_top + 0.16}]
-    rect m2 [expr {$x + $x_gb - 0.2}] [expr {$y - $y_top - 0.16}] [expr {[dict get $last b] + 0.16}] [expr {$y - $y_top + 0.16}]
-
-    # dummy gates out to the body ring on either side
-    foreach side {-1 1} {
-        set xf [expr {$x + $side * ($fingers - 1) * $pitch / 2.0}]
-        rect m1 [expr {$x + $side * $rx}] [expr {$y + $y_pad - 0.115}] [expr {$xf - $side * ($l / 2.0 - 0.02)}] [expr {$y + $y_pad + 0.205}]
+    rect m2 [expr {$x + $x_ga - 0.2}] [expr {$y + $y_top - 0.16}] [expr {$last_a + 0.16}] [expr {$y + $y_top + 0.16}]
+    rect m2 [expr {$x + $x_gb - 0.2}] [expr {$y - $y_top - 0.16}] [expr {$last_b + 0.16}] [expr {$y - $y_top + 0.16}]
+    foreach {column finger} [list 0 0 $fingers [expr {$fingers - 1}]] {
+        set xc [expr {$first + $column * $pitch}]
+        set xf [expr {$first + ($finger + 0.5) * $pitch}]
+        rect m1 [expr {min($xc - 0.115, $xf)}] [expr {$y + $w / 2.0 - 0.1}] [expr {max($xc + 0.115, $xf)}] [expr {$y + $y_pad + 0.115}]
     }
 }
 
@@ -395,13 +418,20 @@ proc mirror_shape {shape} {
         lassign $pin net px py layer
         lappend mirrored [list $net [expr {-$px}] $py $layer]
     }
-    # the body ring's metal1 side changes side too
+    # the body pin's guard ring side carries the metal1 vias, so it changes side too
     set params [lindex $draw 3]
-    lset draw 3 [dict merge $params [dict create viagl [dict get $params viagr] viagr [dict get $params viagl]]]
+    lset draw 3 [dict merge $params [dict create viagl [dict get $params viagr] viagr 0]]
     return [list [expr {-$right}] [expr {-$left}] $bottom $top $mirrored [list flipped_draw $draw]]
 }
 
-# MIM capacitor, square; mirror -1 draws it flipped left to right
+# MIM capacitor; mirror = -1 draws it flipped left to right
+proc cap_shape {name {mirror 1}} {
+    global devices
+    set device [dict get $devices $name]
+    if {[dict get $device w] != [dict get $device l]} { error "$name: only square capacitors are drawn" }
+    return [cap_unit $name [dict get $device w] {*}[dict get $device nets] $mirror]
+}
+
 proc cap_unit {name side top bottom {mirror 1}} {
     set half [expr {$side / 2.0}]
     set x_bottom [expr {$mirror * ($half + 0.67)}]
@@ -423,20 +453,37 @@ proc cap_draw {x y name params half mirror x_top x_bottom y_via} {
     }
 }
 
-# Antenna diode under a pin's trunk, its cathode up to metal3
-proc diode_draw {x y name side} {
-    set params [dict merge [sky130::sky130_fd_pr__diode_pw2nd_05v5_defaults] [dict create w $side l $side]]
-    place_cell sky130_fd_pr__diode_pw2nd_05v5 $name $params $x $y
-    via1_at $x $y
-    via2_at $x $y
+# NET SIDES
+# P and N nets are mirror images; a shared net is neither and has a trunk on both sides.
+proc mirror_net {net} {
+    global shared_nets
+    if {[lsearch -exact $shared_nets $net] >= 0} { return $net }
+    foreach {p n} {DPP_B DNP_B DPN DNN} {
+        if {$net eq $p} { return $n }
+        if {$net eq $n} { return $p }
+    }
+    switch -- [string index $net end] {
+        P { return [string range $net 0 end-1]N }
+        N { return [string range $net 0 end-1]P }
+    }
+    return $net
+}
+
+proc net_side {net} {
+    if {[mirror_net $net] eq $net} { return S }
+    if {$net in {DPP_B DPN} || ($net ni {DNP_B DNN} && [string index $net end] eq "P")} { return P }
+    return N
 }
 
 # SHAPES OF EVERY ROW
-proc row_shapes {names} {
-    global devices placed
+# Items right of a row's centre are drawn mirrored, so that their pins face the N side's trunks.
+set placed {}
+set all_rows {}
+foreach row $rows {
     set items {}
-    set count [llength $names]
-    foreach name $names index [lsearch -all $names *] {
+    set count [llength $row]
+    set index 0
+    foreach name $row {
         set flip [expr {2 * $index + 1 > $count}]
         if {[lindex $name 0] eq "pair"} {
             lassign $name - flip_cells cells name_a name_b mirrored
@@ -444,9 +491,7 @@ proc row_shapes {names} {
             if {$mirrored ne ""} { set flip 1 }
             lappend placed $name_a $name_b
         } elseif {[string match *cap_mim* [dict get $devices $name model]]} {
-            dict with devices $name {}
-            if {$w != $l} { error "$name: only square capacitors are drawn" }
-            set shape [cap_unit $name $w {*}$nets [expr {$flip ? -1 : 1}]]
+            set shape [cap_shape $name [expr {$flip ? -1 : 1}]]
             set flip 0
             lappend placed $name
         } else {
@@ -454,129 +499,219 @@ proc row_shapes {names} {
             lappend placed $name
         }
         lappend items [expr {$flip ? [mirror_shape $shape] : $shape}]
+        incr index
     }
-    return $items
+    lappend all_rows [list $items {} {}]
 }
 
-set placed {}
-set rows {}
-foreach {names tracks} $floorplan {
-    lappend rows [list [row_shapes $names] $tracks {}]
-}
-foreach pattern $array_pattern tracks $array_tracks row [lsearch -all $array_pattern *] {
+set unit_count [dict create]
+set row_number 0
+foreach pattern $array_pattern {
     set items {}
     set columns [string length $pattern]
     for {set column 0} {$column < $columns} {incr column} {
         set letter [string index $pattern $column]
         set mirror [expr {2 * $column < $columns ? 1 : -1}]
+        set name unit_${row_number}_$column
         if {$letter eq "d"} {
-            lappend items [cap_unit unit_${row}_$column $array_side VSS VSS $mirror]
+            lappend items [cap_unit $name $array_side VSS VSS $mirror]
         } else {
             set prefix [dict get $array_units $letter]
             dict incr unit_count $prefix
-            lappend items [cap_unit unit_${row}_$column $array_side {*}[dict get $devices ${prefix}1 nets] $mirror]
+            set nets [dict get $devices ${prefix}1 nets]
+            lappend items [cap_unit $name $array_side {*}$nets $mirror]
         }
     }
-    lappend rows [list $items $tracks $full_span]
+    # track order swaps on alternate rows so that X1P and X1N see the same neighbours
+    set order [list O1P X1P B1P T1P T1N B1N X1N O1N]
+    if {$row_number % 2} { set order [lreverse $order] }
+    lappend all_rows [list $items $order {X1P X1N}]
+    incr row_number
 }
 
 # every netlist device is drawn exactly once
 dict for {prefix count} $unit_count {
-    set units [lsearch -all -inline -glob [dict keys $devices] ${prefix}*]
-    if {[llength $units] != $count} { error "$prefix: [llength $units] in the netlist, $count in the array" }
-    lappend placed {*}$units
+    set listed [llength [lsearch -all -glob [dict keys $devices] ${prefix}*]]
+    if {$listed != $count} { error "$prefix: $listed in the netlist, $count in the array" }
+    foreach name [lsearch -all -inline -glob [dict keys $devices] ${prefix}*] { lappend placed $name }
 }
-foreach name $pair_dummies {
-    lassign [dict get $devices $name nets] drain gate source body
-    if {$drain ne $source || $gate ne $body} { error "$name is no dummy with its gate on the body" }
-    lappend placed $name
-}
-set diodes [lsearch -all -inline -glob [dict keys $devices] top.*]
 foreach name [dict keys $devices] {
-    if {$name ni $placed && $name ni $diodes} { error "$name is in no row" }
+    if {[lsearch -exact $placed $name] < 0} { error "$name is in no row" }
 }
 
 # HORIZONTAL PLACEMENT
-# Each position is as wide as its mirror position, so the halves are mirror images.
-set x_max 0
-foreach row $rows {
-    set items [lindex $row 0]
+# Each position in a row is as wide as its mirror position, so the halves are mirror images.
+set x_min 1e9
+set x_max -1e9
+set row_places {}
+set net_rows [dict create]
+foreach row $all_rows {
+    lassign $row items order full_span
     set widths {}
     foreach item $items { lappend widths [expr {[lindex $item 1] - [lindex $item 0]}] }
     set cursor 0.0
     set origins {}
-    foreach item $items width $widths mirror [lreverse $widths] {
-        set slot [expr {max($width, $mirror)}]
-        lappend origins [expr {$cursor + ($slot - $width) / 2.0 - [lindex $item 0]}]
-        set cursor [expr {$cursor + $slot + $slot_gap}]
+    for {set k 0} {$k < [llength $items]} {incr k} {
+        set width [expr {max([lindex $widths $k], [lindex $widths end-$k])}]
+        lassign [lindex $items $k] left right
+        lappend origins [expr {$cursor + ($width - ($right - $left)) / 2.0 - $left}]
+        set cursor [expr {$cursor + $width + $slot_gap}]
     }
-    set half [on_grid [expr {($cursor - $slot_gap) / 2.0}]]
-    lappend row_xs [lmap origin $origins { on_grid [expr {$origin - $half}] }]
-    lappend row_halves $half
-    set x_max [expr {max($x_max, $half)}]
+    set shift [on_grid [expr {-($cursor - $slot_gap) / 2.0}]]
+    set xs {}
+    foreach origin $origins { lappend xs [on_grid [expr {$origin + $shift}]] }
+    lappend row_places [list $xs $shift]
+    puts "row [llength $row_places]: [llength $items] items, [format %.1f [expr {-2 * $shift}]] um wide"
+    set x_min [expr {min($x_min, $shift)}]
+    set x_max [expr {max($x_max, -$shift)}]
+    set seen {}
+    foreach item $items {
+        foreach pin [lindex $item 4] {
+            set net [lindex $pin 0]
+            if {$net ni $seen} { lappend seen $net; dict lappend net_rows $net [llength $row_places] }
+        }
+    }
+}
+
+# a net gets trunks if it is a port or has pins in two rows
+set trunked {}
+foreach net [concat $top_ports [dict keys $net_rows]] {
+    foreach name [list $net [mirror_net $net]] {
+        if {$name in $top_ports || ([dict exists $net_rows $name] && [llength [dict get $net_rows $name]] > 1)} {
+            lappend trunked $net
+            break
+        }
+    }
 }
 
 # CHANNELS
-# Each channel lies under its row. Tracks run from their pins to their trunks, and VSS shields
-# from the outermost VSS trunk on one side to the other.
-set y $diode_band
+# A P net and its N mirror share a track height when their spans are apart. Island tracks
+# get VSS tracks on both sides; in the other rows they go to the bottom of the channel, so no
+# other net's pin stub crosses them.
+set y 1.0
 set channels {}
 set draws {}
-set spans [dict create]
-foreach row $rows xs $row_xs half $row_halves {
-    lassign $row items tracks span_nets
-    set y_tracks {}
-    foreach track $tracks {
-        set y_track [expr {$y + 0.5 + [llength $y_tracks] * $track_pitch}]
-        lappend y_tracks $y_track
-        foreach net $track {
-            dict lappend spans [expr {[net_side $net] eq "N" ? [mirror_net $net] : $net}] $y_track
+foreach row $all_rows place $row_places {
+    lassign $row items order full_span
+    lassign $place xs shift
+    set pins [dict create]
+    set nets {}
+    foreach item $items x $xs {
+        foreach pin [lindex $item 4] {
+            set net [lindex $pin 0]
+            if {$net ni $nets} { lappend nets $net }
+            dict lappend pins $net [expr {$x + [lindex $pin 1]}]
         }
     }
-    set base [expr {[lindex $y_tracks end] + 0.8}]
+    if {$order ne ""} {
+        set present $nets
+        set nets {}
+        foreach net [concat $order $present] {
+            if {$net in $present && $net ni $nets} { lappend nets $net }
+        }
+    }
+    set slots {}
+    set done {}
+    foreach net $nets {
+        if {$net in $done} continue
+        set partner [mirror_net $net]
+        set slot [list $net]
+        if {$partner ne $net && $partner in $nets && $net ni $full_span} {
+            if {[net_side $net] eq "P"} { set p_net $net; set n_net $partner } else { set p_net $partner; set n_net $net }
+            set p_end [tcl::mathfunc::max {*}[dict get $pins $p_net]]
+            set n_start [tcl::mathfunc::min {*}[dict get $pins $n_net]]
+            if {$p_net ni $trunked} { set p_start [tcl::mathfunc::min {*}[dict get $pins $p_net]] } else { set p_start -1e9 }
+            if {$n_net ni $trunked} { set n_end [tcl::mathfunc::max {*}[dict get $pins $n_net]] } else { set n_end 1e9 }
+            if {$p_end + 1.0 < $n_start} { set slot [list $p_net $n_net] }
+        }
+        lappend slots $slot
+        lappend done {*}$slot
+    }
+    if {$order eq ""} {
+        set island_slots {}
+        set other_slots {}
+        set clock_slots {}
+        foreach slot $slots {
+            if {[lindex $slot 0] in $islands || [lindex $slot end] in $islands} {
+                lappend island_slots $slot
+            } elseif {[lindex $slot 0] in $clock_nets} {
+                lappend clock_slots $slot
+            } else {
+                lappend other_slots $slot
+            }
+        }
+        set slots [concat $island_slots $other_slots $clock_slots]
+    }
+    set shielded {}
+    foreach slot $slots {
+        if {[lindex $slot 0] in [concat $islands $clock_nets] || [lindex $slot end] in $islands} {
+            if {[lindex $shielded end] ne "VSS"} { lappend shielded VSS }
+            lappend shielded $slot VSS
+        } elseif {$slot ne "VSS" || [lindex $shielded end] ne "VSS"} {
+            lappend shielded $slot
+        }
+    }
+
+    # VSS pins go to the highest VSS track, nearest the row
+    set tracks {}
+    set vss_track -1
+    foreach slot $shielded {
+        set y_track [expr {$y + 0.5 + [llength $tracks] * $track_pitch}]
+        if {$slot eq "VSS"} { set vss_track [llength $tracks] }
+        lappend tracks [list $slot $y_track]
+    }
+    set base [expr {$y + 0.5 + ([llength $tracks] - 1) * $track_pitch + 0.2 + 0.6}]
     set height 0
-    set pins [dict create]
+    set track_pins [dict create]
     foreach item $items x $xs {
         lassign $item left right bottom top item_pins draw
         set yo [on_grid [expr {$base + $bottom}]]
         lappend draws [linsert $draw 1 $x $yo]
         foreach pin $item_pins {
             lassign $pin net px py layer
-            dict lappend pins $net [list [expr {$x + $px}] [expr {$yo + $py}] $layer]
+            dict lappend track_pins $net [list [expr {$x + $px}] [expr {$yo + $py}] $layer]
         }
         set height [expr {max($height, $bottom + $top)}]
     }
-    foreach net $span_nets {
-        if {[dict exists $pins $net]} { dict lappend pins $net [list -$half {} {}] [list $half {} {}] }
+    foreach net $full_span {
+        if {[dict exists $track_pins $net]} {
+            dict lappend track_pins $net [list $shift {} {}] [list [expr {-$shift}] {} {}]
+        }
     }
-    set present [concat {*}$tracks]
-    dict for {net -} $pins {
-        if {$net ni $present} { error "row [expr {[llength $channels] + 1}]: $net has no track" }
-    }
-    lappend channels [list $tracks $y_tracks $pins [lsearch -exact -all $tracks VSS]]
+    lappend channels [list $tracks $track_pins $vss_track]
     set y [expr {$base + $height + 0.6}]
 }
-set y_high [tcl::mathfunc::max {*}[concat {*}[lmap channel $channels {lindex $channel 1}]]]
+set y_top $y
 
 # TRUNKS
-proc trunk_x {column side} {
-    global x_max track_pitch
-    set offset [expr {$x_max + 1.0 + $column * $track_pitch}]
-    return [on_grid [expr {$side eq "L" ? -$offset : $offset}]]
+# Vertical metal3 trunks left of the rows for P and shared nets, mirrored right of the rows for
+# N and shared nets. Ports run down to the bottom edge. Trunks whose spans are apart share a column.
+set spans [dict create]
+set y_high 0
+foreach channel $channels {
+    foreach track [lindex $channel 0] {
+        lassign $track slot y_track
+        foreach net $slot {
+            set key [expr {[net_side $net] eq "N" ? [mirror_net $net] : $net}]
+            dict lappend spans $key $y_track
+        }
+        set y_high [expr {max($y_high, $y_track)}]
+    }
 }
-
+set columns {}
 set trunks [dict create]
 set vss_columns {}
-foreach group $trunk_columns column [lsearch -all $trunk_columns *] {
+set clock_columns {}
+foreach group $trunk_first {
     if {$group eq "VSS"} {
-        lappend vss_columns $column
+        lappend vss_columns [llength $columns]
+        lappend columns [list [list 0 $y_high]]
         continue
     }
     set used {}
     foreach net $group {
-        set ys [expr {[dict exists $spans $net] ? [dict get $spans $net] : {}}]
-        if {$net in $top_ports || [mirror_net $net] in $top_ports} { lappend ys 0.2 0.8 }
-        if {$ys eq ""} { error "$net has a trunk but no track" }
+        set ys [dict get $spans $net]
+        if {$net in $top_ports} { lappend ys 0.2 0.8 }
         set span [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
         foreach other $used {
             if {[lindex $span 0] < [lindex $other 1] + 1.5 && [lindex $other 0] < [lindex $span 1] + 1.5} {
@@ -584,20 +719,68 @@ foreach group $trunk_columns column [lsearch -all $trunk_columns *] {
             }
         }
         lappend used $span
-        dict set trunks $net [list $column $span]
+        dict set trunks $net [list [llength $columns] $span]
     }
+    lappend columns $used
+}
+foreach net [concat $top_ports [dict keys $spans]] {
+    set key [expr {[net_side $net] eq "N" ? [mirror_net $net] : $net}]
+    if {[dict exists $trunks $key] || $key eq "VSS" || $key ni $trunked} continue
+    set ys [expr {[dict exists $spans $key] ? [dict get $spans $key] : {}}]
+    # a port that no device uses still gets its pin
+    if {$key in $top_ports || [mirror_net $key] in $top_ports} { lappend ys 0.2 0.8 }
+    set span [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+    set clock [expr {$key in $clock_nets}]
+    set column 0
+    foreach used $columns {
+        set free [expr {($column in $clock_columns) == $clock}]
+        foreach other $used {
+            if {[lindex $span 0] < [lindex $other 1] + 1.5 && [lindex $other 0] < [lindex $span 1] + 1.5} { set free 0 }
+        }
+        if {$free} break
+        incr column
+    }
+    if {$column == [llength $columns]} {
+        # a new clock column goes between VSS columns
+        if {$clock && [lindex $vss_columns end] != $column - 1} {
+            lappend vss_columns $column
+            lappend columns [list [list 0 $y_high]]
+            incr column
+        }
+        lappend columns {}
+        if {$clock} {
+            lappend clock_columns $column
+            lappend vss_columns [llength $columns]
+            lappend columns [list [list 0 $y_high]]
+        }
+    }
+    lset columns $column [concat [lindex $columns $column] [list $span]]
+    dict set trunks $key [list $column $span]
+}
+
+proc trunk_x {column side} {
+    global x_min x_max track_pitch
+    if {$side eq "L"} { return [on_grid [expr {$x_min - 1.0 - $column * $track_pitch}]] }
+    return [on_grid [expr {$x_max + 1.0 + $column * $track_pitch}]]
 }
 
 # trunk x positions of a net: P on the left, N on the right, shared on both
 proc net_trunks {net} {
     global trunks vss_columns
     if {$net eq "VSS"} {
-        return [concat {*}[lmap column $vss_columns { list [trunk_x $column L] [trunk_x $column R] }]]
+        set xs {}
+        foreach column $vss_columns { lappend xs [trunk_x $column L] [trunk_x $column R] }
+        return $xs
     }
-    set key [expr {[net_side $net] eq "N" ? [mirror_net $net] : $net}]
+    set side [net_side $net]
+    set key [expr {$side eq "N" ? [mirror_net $net] : $net}]
     if {![dict exists $trunks $key]} { return {} }
     set column [lindex [dict get $trunks $key] 0]
-    return [lmap side [dict get {P L N R S {L R}} [net_side $net]] { trunk_x $column $side }]
+    switch $side {
+        P { return [list [trunk_x $column L]] }
+        N { return [list [trunk_x $column R]] }
+    }
+    return [list [trunk_x $column L] [trunk_x $column R]]
 }
 
 # DRAWING
@@ -606,63 +789,62 @@ units microns
 foreach draw $draws { {*}$draw }
 
 foreach channel $channels {
-    lassign $channel tracks y_tracks pins vss_tracks
-    foreach track $tracks y_track $y_tracks index [lsearch -all $tracks *] {
-        foreach net $track {
-            set xs [net_trunks $net]
+    lassign $channel tracks track_pins vss_track
+    set index 0
+    foreach track $tracks {
+        lassign $track slot y_track
+        foreach net $slot {
+            set xs {}
             set net_pins {}
-            if {[dict exists $pins $net] && ($net ne "VSS" || $index == [lindex $vss_tracks end])} {
-                set net_pins [dict get $pins $net]
+            if {$net ne "VSS" || $index == $vss_track} {
+                if {[dict exists $track_pins $net]} { set net_pins [dict get $track_pins $net] }
             }
             foreach pin $net_pins {
                 lassign $pin px py layer
                 lappend xs $px
                 if {$py eq ""} continue
-                if {$layer eq "m1"} { via1_at $px $py }
-                if {$layer ne "m3"} { via2_at $px $py }
+                switch $layer {
+                    m1 { via1_at $px $py; via2_at $px $py }
+                    m2 { via2_at $px $py }
+                }
                 rect m3 [expr {$px - 0.2}] [expr {$y_track - 0.2}] [expr {$px + 0.2}] [expr {$py + 0.2}]
                 via2_at $px $y_track
             }
-            foreach xt [net_trunks $net] { via2_at $xt $y_track }
+            foreach xt [net_trunks $net] {
+                lappend xs $xt
+                via2_at $xt $y_track
+            }
             if {[llength $xs] < 2} { error "$net has a track with no ends" }
             rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y_track - 0.2}] \
                 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y_track + 0.2}]
         }
+        incr index
     }
 }
 
-# trunks, with the ports labelled at the bottom edge
+# trunks, and port labels at the bottom edge
 foreach column $vss_columns {
     foreach side {L R} {
         set xt [trunk_x $column $side]
         rect m3 [expr {$xt - 0.2}] 0 [expr {$xt + 0.2}] [expr {$y_high + 0.2}]
     }
 }
-set labels [list VSS [trunk_x [lindex $vss_columns end] L]]
+set labelled [list VSS [trunk_x [lindex $vss_columns end] L]]
 dict for {key trunk} $trunks {
     lassign $trunk column span
     foreach net [lsort -unique [list $key [mirror_net $key]]] {
+        set xs [net_trunks $net]
+        if {[net_side $net] eq "S"} { set xs [lrange $xs 0 0] }
         foreach xt [net_trunks $net] {
             rect m3 [expr {$xt - 0.2}] [expr {[lindex $span 0] - 0.2}] [expr {$xt + 0.2}] [expr {[lindex $span 1] + 0.2}]
         }
-        if {$net in $top_ports} { lappend labels $net [lindex [net_trunks $net] 0] }
+        if {$net in $top_ports} { lappend labelled $net [lindex $xs 0] }
     }
 }
-foreach {net xt} $labels {
+foreach {net xt} $labelled {
     box values [on_grid [expr {$xt - 0.2}]] 0 [on_grid [expr {$xt + 0.2}]] 0.4
     label $net c met3
     port make [expr {[lsearch -exact $top_ports $net] + 1}]
-}
-
-# ANTENNA DIODES
-# The clock and reset trunks feed only gates, so each pin gets a diode under its trunk label.
-# The diodes are wider than a trunk pitch, so neighbouring clock columns alternate between two rows.
-foreach name $diodes {
-    lassign [dict get $devices $name nets] anode pin
-    if {$anode ne "VSS"} { error "$name: anode on $anode" }
-    set column [lindex [dict get $trunks [expr {[net_side $pin] eq "N" ? [mirror_net $pin] : $pin}]] 0]
-    set side [expr {sqrt([dict get $devices $name area])}]
-    diode_draw [dict get $labels $pin] [expr {1.7 + ($column / 2 + 1) % 2 * 2.6}] [string range $name 4 end] $side
 }
 
 # lower left corner to the origin
@@ -672,7 +854,7 @@ select area
 move e [expr {-$left}]um
 select clear
 select top cell
-puts "tabis_int1: [dict size $devices] devices, [dict size $trunks] trunks, box [box values]"
+puts "tabis_int1: [dict size $devices] devices, [dict size $trunks] trunks in [llength $columns] columns a side, box [box values]"
 file mkdir [file dirname $gds_out]
 gds write $gds_out
 quit -noprompt

@@ -210,59 +210,3 @@ C {capa.sym} 1200 -380 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="ceramic
 C {lab_pin.sym} 1200 -410 0 0 {name=l79 lab=TAIL}
 C {lab_pin.sym} 1200 -350 0 0 {name=l80 lab=VSS}
 T {est. wire} 1215 -345 0 0 0.15 0.15 {}
-T {DUMMIES} 4300 -650 0 0 0.3 0.3 {}
-T {The end fingers of each matched cell in the layout, gates on their body so that the folding nodes carry no dummy gate. Drain area is the outer column only.} 4300 -610 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 -500 0 0 {name=MDIP L=2.5 W=20 nf=2 mult=1 ad=5.8 as=0 pd=41.16 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 4420 -530 4420 -560 {lab=FP}
-C {lab_pin.sym} 4420 -560 0 1 {name=l81 lab=FP}
-N 4420 -470 4420 -440 {lab=FP}
-C {lab_pin.sym} 4420 -440 0 1 {name=l82 lab=FP}
-N 4380 -500 4340 -500 {lab=TAIL}
-C {lab_pin.sym} 4340 -500 0 0 {name=l83 lab=TAIL}
-N 4420 -500 4460 -500 {lab=TAIL}
-C {lab_pin.sym} 4460 -500 0 1 {name=l84 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4700 -500 0 0 {name=MDIN L=2.5 W=20 nf=2 mult=1 ad=5.8 as=0 pd=41.16 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 4720 -530 4720 -560 {lab=FN}
-C {lab_pin.sym} 4720 -560 0 1 {name=l85 lab=FN}
-N 4720 -470 4720 -440 {lab=FN}
-C {lab_pin.sym} 4720 -440 0 1 {name=l86 lab=FN}
-N 4680 -500 4640 -500 {lab=TAIL}
-C {lab_pin.sym} 4640 -500 0 0 {name=l87 lab=TAIL}
-N 4720 -500 4760 -500 {lab=TAIL}
-C {lab_pin.sym} 4760 -500 0 1 {name=l88 lab=TAIL}
-C {sky130_fd_pr/nfet_01v8.sym} 5000 -500 0 0 {name=MDSP L=12 W=22 nf=2 mult=1 ad=6.38 as=0 pd=45.16 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 5020 -530 5020 -560 {lab=FP}
-C {lab_pin.sym} 5020 -560 0 1 {name=l89 lab=FP}
-N 5020 -470 5020 -440 {lab=FP}
-C {lab_pin.sym} 5020 -440 0 1 {name=l90 lab=FP}
-N 4980 -500 4940 -500 {lab=VSS}
-C {lab_pin.sym} 4940 -500 0 0 {name=l91 lab=VSS}
-N 5020 -500 5060 -500 {lab=VSS}
-C {lab_pin.sym} 5060 -500 0 1 {name=l92 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 5300 -500 0 0 {name=MDSN L=12 W=22 nf=2 mult=1 ad=6.38 as=0 pd=45.16 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 5320 -530 5320 -560 {lab=FN}
-C {lab_pin.sym} 5320 -560 0 1 {name=l93 lab=FN}
-N 5320 -470 5320 -440 {lab=FN}
-C {lab_pin.sym} 5320 -440 0 1 {name=l94 lab=FN}
-N 5280 -500 5240 -500 {lab=VSS}
-C {lab_pin.sym} 5240 -500 0 0 {name=l95 lab=VSS}
-N 5320 -500 5360 -500 {lab=VSS}
-C {lab_pin.sym} 5360 -500 0 1 {name=l96 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 5600 -500 0 0 {name=MDMP L=2 W=12 nf=2 mult=1 ad=3.48 as=0 pd=25.16 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 5620 -530 5620 -560 {lab=FP}
-C {lab_pin.sym} 5620 -560 0 1 {name=l97 lab=FP}
-N 5620 -470 5620 -440 {lab=FP}
-C {lab_pin.sym} 5620 -440 0 1 {name=l98 lab=FP}
-N 5580 -500 5540 -500 {lab=VSS}
-C {lab_pin.sym} 5540 -500 0 0 {name=l99 lab=VSS}
-N 5620 -500 5660 -500 {lab=VSS}
-C {lab_pin.sym} 5660 -500 0 1 {name=l100 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 5900 -500 0 0 {name=MDMN L=2 W=12 nf=2 mult=1 ad=3.48 as=0 pd=25.16 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 5920 -530 5920 -560 {lab=FN}
-C {lab_pin.sym} 5920 -560 0 1 {name=l101 lab=FN}
-N 5920 -470 5920 -440 {lab=FN}
-C {lab_pin.sym} 5920 -440 0 1 {name=l102 lab=FN}
-N 5880 -500 5840 -500 {lab=VSS}
-C {lab_pin.sym} 5840 -500 0 0 {name=l103 lab=VSS}
-N 5920 -500 5960 -500 {lab=VSS}
-C {lab_pin.sym} 5960 -500 0 1 {name=l104 lab=VSS}
