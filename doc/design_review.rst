@@ -324,12 +324,20 @@ run.
      - The settle bench's dynamic error (up to 0.020 % at ss_hot) is about
        14 times that of an int1-alone transient.
      - moderate
-     - Not traced.  The characterisation's own error at the normal phase
-       length, with the real clock generator and int2 as load, peaks at
-       0.44 uV at tt, so the cause lies in what the settle bench does
-       differently (its input step and its end-of-phase-2 reading), not in
-       int1's settling in the loop.
-     - Open in signoff/pending.
+     - No fault.  The two figures are read at different instants.  The
+       settle bench's phase-2 figure takes v1 at the CLK rise, the end of
+       the integrating phase, while the characterisation takes it at the
+       end of the following phase 1, after the hold loop has settled on.
+       In the settle record at ss_hot v1 is 99.5 uV short of its settled
+       value at the end of phase 2 and 0.6 uV short at the end of the
+       normal-length phase 1 that follows (0.1 uV for the other step), the
+       same order as the characterisation's 0.28 to 15 uV.  Nothing drifts
+       after 1 us of a stretched phase at tt, ss_cold or ss_hot; at ff_hot
+       the held v1 moves by about 6 uV/us, which the stretched hold of the
+       characterisation takes into its fit.
+     - The settle bench prints both (``dynamic_p2_*`` and
+       ``dynamic_p1_*``); settle runs of 2026-12-24 at the four corners,
+       int1 extracted.
    * - 25
      - Icarus's ``$dist_normal`` returns integers, so noise drawn with it
        is quantised.
@@ -372,6 +380,64 @@ run.
        in-band white and sampled thermal powers from ``.noise``.
      - The model bench prints each contribution.
 
+   * - 26
+     - The metal3 clock and reset trunks of int1 feed only gates and exceed
+       Magic's antenna ratio of 400 (RST 1,608, P1 852, P2B 524 and three
+       more).
+     - serious
+     - Open.  A redraw with a kit antenna diode under each clock and reset
+       pin and a Magic antennacheck bench passed DRC, LVS and the int1
+       configuration, but moved the model bench's fitted c2 - c1 at tt from
+       0.274 to 0.253 against 0.272 from the extraction, outside the 5 %
+       check, for a reason not yet found, so it is not part of this design.
+     - signoff/pending (``antenna_diodes``).
+   * - 27
+     - Dummy gates are tied to the folding nodes, about 450 fF each and
+       42 fF more on FP than on FN, and the stability bench's int1 loops
+       saw none of the layout.
+     - moderate
+     - The stability bench gives OTA1 and int1's summing, top-plate, output
+       and CMC nets the extracted capacitors and dummy devices, written by
+       layout/ota1_loads.py through make.  The dummy ties are open with the
+       redraw of case 26.
+     - Stability at tt with the extracted loads: int1 83.1 deg, hold loop
+       82.1 deg, CM 88.0 deg (85.4, 84.6 and 86.9 with the estimates);
+       81.8 to 83.3 deg at ss_cold and ff_hot (``signoff sim``,
+       2026-12-24).  Dummy ties in signoff/pending (``dummy_ties``).
+   * - 28
+     - Besides the settle bench's input step, PGATE of tabis_sw1 overshoots
+       VDD at every P1D rise through the feedthrough of MU and MK.
+     - moderate
+     - Open.  Without the step the P1D rise reads 1.009 to 1.014 times VDD
+       over the four corners.  A capacitor from PGATE to VDD or to CBOT and
+       MK gated by P1 were tried (doc/failures.rst); none closes the row
+       without weakening the switch.
+     - ``bootstrap_stress_ratio`` in signoff/pending.
+   * - 29
+     - The finger merge moves turned fingers' junction area between nets.
+     - moderate
+     - Open with the redraw of case 26, which carries the fix.
+     - signoff/pending (``merge_fingers_turned``).
+   * - 30
+     - The fixed sinks' rows read SP SN SN SP SP SN, centroids 4.1 um apart.
+     - moderate
+     - Open with the redraw of case 26.
+     - signoff/pending (``sink_centroid``).
+   * - 31
+     - The layout script has grown into a netlist-driven router and track
+       packer.
+     - moderate
+     - Open with the redraw of case 26.
+     - signoff/pending (``layout_script``).
+   * - 32
+     - The noise referral took the Cs1 top-plate stray as 9 fF where the
+       extraction has about 50 fF, and cases 10 and 11 gave the wrong gm
+       ratios.
+     - moderate
+     - The noise bench reads Cs1 and its stray from int1's extraction
+       (referral 1.089), and cases 10 and 11 are corrected.  No redesign.
+     - The noise bench at every corner prints ``ota1_referral`` and
+       ``cs1_top_stray_ff``; tests/test_noise.py.
    * - 33
      - Sixteen sinc3 outputs over one period limit an ideal loop to 57.4 to
        66.2 dB over the start phase, so the tone row alone says little about
