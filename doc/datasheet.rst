@@ -40,9 +40,9 @@ estimates, so its SNR and SNDR rest on them too.
 
 Unless a row says otherwise, the transistor figures come from the clean-clone
 CI run (``.ci/run``, which runs ``signoff run`` on signoff/tabis.toml and
-signoff/tabis_int1.toml) of commit "30-seed mismatch at tt and ss_cold and
-the crossings rerun on the 500 um2 pair; stability deck converges at ff
--40 C; tail replica test", 2026-12-24.
+signoff/tabis_int1.toml) of commit "Design review: case 24 traced to the
+instants at which the two errors are read; the redrawn int1 held back, its
+repairs pending", 2026-12-24.
 
 Ports
 -----
@@ -255,9 +255,9 @@ rows, so a tt value that it does not keep is shown as a dash.
      - extracted
    * - Corrected mean error
      - quarter-scale DC input, 256 clocks after 32
-     - -0.0025
-     -
-     - -0.0021
+     - -0.0026
+     - -0.0016
+     - -0.0013
      - % FS
      - -1 to 1
      - extracted
@@ -265,7 +265,7 @@ rows, so a tt value that it does not keep is shown as a dash.
      - 6 samples at tt
      - -0.186
      -
-     - 0.287
+     - 0.289
      - % FS
      - -1 to 1
      - extracted
@@ -287,9 +287,10 @@ rows, so a tt value that it does not keep is shown as a dash.
      -
      - schematic
    * - SINAD
-     - -6 dBFS 2 kHz sine, sinc3 by 32, tt only
+     - -6 dBFS 2 kHz sine, sinc3 by 32, tt only (an ideal loop on the same
+       clocks gives 59.3 dB, 57.3 to 62.3 over 64 dither seeds)
      -
-     - 59.9
+     - 57.9
      -
      - dB
      - at least 50
@@ -303,18 +304,18 @@ rows, so a tt value that it does not keep is shown as a dash.
      - at most 0.1
      - extracted
    * - int1 phase margin
-     - phase 2, loaded
-     - 84.7
-     -
-     - 85.8
+     - phase 2, loaded, extracted capacitors on OTA1's nets
+     - 82.7
+     - 83.1
+     - 83.3
      - deg
      - at least 60
      - schematic
    * - int1 phase-1 hold loop phase margin
-     - Cf1 around OTA1 driving Cs2
-     - 84.1
+     - Cf1 around OTA1 driving Cs2, extracted capacitors on OTA1's nets
+     - 81.8
      -
-     - 85.0
+     - 82.2
      - deg
      - project row 60
      - schematic
@@ -328,9 +329,9 @@ rows, so a tt value that it does not keep is shown as a dash.
      - schematic
    * - int1 CMFB phase margin
      -
-     - 86.7
-     -
-     - 87.3
+     - 87.7
+     - 88.0
+     - 88.3
      - deg
      - at least 45
      - schematic
@@ -343,10 +344,10 @@ rows, so a tt value that it does not keep is shown as a dash.
      - at least 45
      - schematic
    * - OTA1 in-band noise at the input, estimate from .noise
-     - 16 Hz to 4 kHz
-     - 9.7
-     - 10.8
-     - 11.7
+     - 16 Hz to 4 kHz, referred with the extracted Cs1 stray
+     - 10.4
+     - 11.6
+     - 12.5
      - uV rms
      - project row 15
      - schematic
@@ -408,15 +409,10 @@ after 1,024 clocks of settling) in amplitude at each corner and reports the
 point of the highest SNDR.  Model agreement is the difference between the
 model's and the transistors' corrected means at the quarter-scale input, in
 the quarter bench.  The peak SNDR, amplitude, SNR, THD and ENOB come from
-the model bench of the clean-clone CI run of commit "Quarter bench:
-characterisation runs in its own folder with a fit for a DC input, replay
-with decisions; pending rows for the model" (2026-12-24), int1 extracted in
-the characterisation transient, OTA1 and OTA2 from their schematics in the
-DC sweep and the noise run.  Model agreement at tt comes from the quarter
-bench of ``signoff sim`` on the commit before, with its model part rerun on
-the same transistor record, and at ss_hot from ``signoff sim`` of the
-quarter bench on the commit with the 60-minute limit.  That CI run's quarter
-runs reached their time limit, so ss_cold and ff_hot have no figure yet.  The noise terms are estimates.  Neighbouring points of one sweep
+the model bench, and model agreement from the quarter bench, of the CI
+run named above, int1 extracted in the characterisation transient and in
+the quarter bench, OTA1 and OTA2 from their schematics in the DC sweep and
+the noise run.  The noise terms are estimates.  Neighbouring points of one sweep
 scatter by about 1 dB, since each amplitude has its own noise record.
 
 .. list-table::
@@ -474,9 +470,9 @@ scatter by about 1 dB, since each amplitude has its own noise record.
      -
    * - Model agreement, corrected mean (quarter bench)
      - 0.003
-     - no figure
      - 0.002
-     - no figure
+     - 0.002
+     - 0.002
      - % FS
      - at most 0.5
 
@@ -485,8 +481,7 @@ Stretch row
 
 The specification's stretch row asks for 84 dB peak SNDR on the model.  It
 is printed and gates nothing.  The model reads 82.9 to 84.7 dB over the
-corners in the CI run (84.0 to 84.7 dB in ``signoff sim`` runs of the
-commit before), at the row, while quantisation and kT/C alone give about
+corners in the CI run, at the row, while quantisation and kT/C alone give about
 83.9 dB at 85 C by analysis:
 
 - The ideal loop reaches about 85.5 dB at OSR 128 near its peak (-3 dBFS);
@@ -520,15 +515,18 @@ Noise estimates
 ---------------
 
 The noise bench runs ``.noise`` on OTA1 and OTA2 (schematic) in their
-phase-2 networks and refers their noise to the modulator input (CI run
-above).  Switch kT/C is calculated from Cs1 and is not a simulation.
+phase-2 networks and refers their noise to the modulator input with Cs1
+and its top-plate stray from int1's extraction (CI run above).  OTA1's
+total is the root-sum-square of its three rows.  Switch kT/C is
+calculated from Cs1 and is not a simulation.
 
 ==========================================  =====  =======  ======  ======
 Figure (uV rms, 16 Hz to 4 kHz)             tt     ss_cold  ss_hot  ff_hot
 ==========================================  =====  =======  ======  ======
-OTA1 flicker, estimate                      7.7    7.2      7.6     7.9
-OTA1 sampled thermal, estimate              7.4    6.3      7.7     8.3
-OTA1 in-band total, estimate                10.8   9.7      11.0    11.7
+OTA1 flicker, estimate                      8.2    7.7      8.1     8.5
+OTA1 in-band thermal, estimate              2.2    1.7      2.4     2.5
+OTA1 sampled thermal, estimate              7.9    6.8      8.2     8.9
+OTA1 in-band total, estimate                11.6   10.4     11.8    12.5
 OTA2 at the modulator input, estimate       2.2    1.9      2.2     2.4
 Switch kT/C, 4kT/Cs1 over the OSR           16.1   14.2     17.6    17.6
 ==========================================  =====  =======  ======  ======
@@ -539,7 +537,7 @@ Plots
 The plots are made by ``make datasheet-plots`` (doc/plots.py) from the
 bench folders of one signoff run, ``build/signoff/tabis/spec`` by default.
 Each PNG records the files that it was drawn from.  The plots below come
-from the run named under Model figures.
+from the CI run named above.
 
 .. figure:: plots/model_sndr.png
 

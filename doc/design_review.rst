@@ -328,12 +328,13 @@ run.
        settle bench's phase-2 figure takes v1 at the CLK rise, the end of
        the integrating phase, while the characterisation takes it at the
        end of the following phase 1, after the hold loop has settled on.
-       In the settle record at ss_hot v1 is 99.5 uV short of its settled
-       value at the end of phase 2 and 0.6 uV short at the end of the
-       normal-length phase 1 that follows (0.1 uV for the other step), the
-       same order as the characterisation's 0.28 to 15 uV.  Nothing drifts
-       after 1 us of a stretched phase at tt, ss_cold or ss_hot; at ff_hot
-       the held v1 moves by about 6 uV/us, which the stretched hold of the
+       In the CI run of 2026-12-24 the settle bench reads at ss_hot
+       0.0199 % of the 0.5 V step (99 uV) at the end of phase 2 and
+       0.00012 % (0.6 uV) at the end of the normal-length phase 1 that
+       follows, the same order as the characterisation's 0.28 to 15 uV.
+       Nothing drifts after 1 us of a stretched phase at tt, ss_cold or
+       ss_hot; at ff_hot the held v1 moves by about 6 uV/us (0.0050 % at
+       the end of phase 1), which the stretched hold of the
        characterisation takes into its fit.
      - The settle bench prints both (``dynamic_p2_*`` and
        ``dynamic_p1_*``); settle runs of 2026-12-24 at the four corners,

@@ -120,9 +120,9 @@ from the GDS.
 
 All figures come from the clean-clone CI run (`.ci/run`, which calls
 `signoff run` on signoff/tabis.toml and signoff/tabis_int1.toml) of commit
-"30-seed mismatch at tt and ss_cold and the crossings rerun on the 500 um2
-pair; stability deck converges at ff -40 C; tail replica test", 2026-12-24
-(2,338 s), and are the worst over the corners each row covers. Every bench
+"Design review: case 24 traced to the instants at which the two errors are
+read; the redrawn int1 held back, its repairs pending", 2026-12-24
+(1,141 s), and are the worst over the corners each row covers. Every bench
 that instantiates tabis_int1 simulates it extracted from its layout
 (capacitance only); every other block, and OTA1 and CMFB1 in the noise and
 stability benches, come from the schematic. signoff words every row "on the
@@ -133,24 +133,25 @@ schematic" while any block of a bench has no layout. Corners are tt (1.8 V,
 | Figure (bench) | Limit | Result | Corner | int1 | Status |
 |---|---|---|---|---|---|
 | int1 settling error (settle) | at most 0.1 % | 0.0609 (0.0365 to 0.0609) % | ff_hot | extracted | met; open in tabis_int1.toml until bias, clkgen and int2 are drawn |
-| corrected mean, quarter-scale DC (quarter) | at least -1, at most 1 % FS | -0.0025 (-0.0025 to -0.0021) % FS | ff_hot | extracted | met |
-| corrected mean under mismatch, mean ± 3 sigma of 6 samples (mean) | at least -1, at most 1 % FS | 0.287 (-0.186 to 0.287) % FS | tt | extracted | met, inside the ±0.5 % FS aim |
-| SINAD, -6 dBFS 2 kHz, sinc3 by 32 (tone) | at least 50 dB | 59.9 dB | tt | extracted | met |
+| corrected mean, quarter-scale DC (quarter) | at least -1, at most 1 % FS | -0.0026 (-0.0026 to -0.0013) % FS | ss_cold | extracted | met |
+| corrected mean under mismatch, mean ± 3 sigma of 6 samples (mean) | at least -1, at most 1 % FS | 0.289 (-0.186 to 0.289) % FS | tt | extracted | met, inside the ±0.5 % FS aim |
+| SINAD, -6 dBFS 2 kHz, sinc3 by 32 (tone) | at least 50 dB | 57.9 dB | tt | extracted | met |
+| ideal loop on the same clocks and input, median of 64 dither seeds, less the circuit (tone) | project row 3 dB | 1.36 dB (ideal 59.3 dB, 57.3 to 62.3) | tt | extracted | met |
 | data-valid time after PD release (datavalid) | at most 16 us | 8.967 (8.966 to 8.967) us | ss_cold | extracted | met |
 | output common-mode error at VALID (datavalid) | at most 50 mV, project row 25 mV | 8.9 (5.9 to 8.9) mV | ss_cold | extracted | met |
 | the same, each of 6 mismatch samples (datavalid) | project row 25 mV | 13.0 (6.8 to 13.0) mV | tt | extracted | met |
 | power-down current, CLK running (pd) | at most 1 uA | 0.352 uA | ff_hot | extracted | met |
 | power-down current at tt (pd) | at most 1 uA | 0.061 uA | tt | extracted | met |
 | active supply current (active) | at most 400 uA | 102.3 uA | tt | extracted | met |
-| int1 phase margin (stability) | at least 60 deg | 84.7 (84.7 to 85.8) deg | ff_hot | schematic | met |
-| int1 phase-1 hold loop phase margin (stability) | project row 60 deg | 84.1 (84.1 to 85.0) deg | ff_hot | schematic | met |
+| int1 phase margin (stability) | at least 60 deg | 82.7 (82.7 to 83.3) deg | ff_hot | schematic, extracted loads | met |
+| int1 phase-1 hold loop phase margin (stability) | project row 60 deg | 81.8 (81.8 to 82.2) deg | ff_hot | schematic, extracted loads | met |
 | int2 phase margin (stability) | at least 60 deg | 85.2 (85.2 to 87.2) deg | ff_hot | schematic | met |
-| int1 CMFB phase margin (stability) | at least 45 deg | 86.7 (86.7 to 87.3) deg | ff_hot | schematic | met |
+| int1 CMFB phase margin (stability) | at least 45 deg | 87.7 (87.7 to 88.3) deg | ss_cold | schematic, extracted loads | met |
 | int2 CMFB phase margin (stability) | at least 45 deg | 85.2 (85.2 to 85.6) deg | ss_cold | schematic | met |
-| OTA1 in-band noise at the input, estimate from .noise (noise) | project row 15 uV rms | 11.7 (9.7 to 11.7) uV rms | ff_hot | schematic | met |
+| OTA1 in-band noise at the input, estimate from .noise (noise) | project row 15 uV rms | 12.5 (10.4 to 12.5) uV rms | ff_hot | schematic, extracted referral | met |
 | DAC selects off to the next decision (clkgen) | project row 0 ns | 12.0 (12.0 to 34.6) ns | ff_hot | extracted | met |
 | bootstrap device voltage over VDD (settle) | project row 1.0 | 1.020 (1.013 to 1.020) | ss_hot | extracted | missed, in signoff/pending |
-| DOUT against the DAC's decision, lost or extra GCLK pulses (quarter, mean, tone, datavalid) | 0 | 0 in every run | all | extracted | met |
+| DOUT against the DAC's decision, decisions against v2's sign, lost or extra GCLK pulses (quarter, mean, tone, datavalid) | 0 | 0 in every run | all | extracted | met |
 | VALID edges (quarter, mean, tone, datavalid) | exactly 1 | 1 in every run | all | extracted | met |
 
 The power-down current at ff_hot rose from
@@ -203,19 +204,15 @@ The datasheet, doc/datasheet.rst, gathers the ports, the operating
 conditions and these results with the model's figures.
 `make datasheet-plots` draws its plots from a run's bench folders
 (build/signoff/tabis/spec by default) with matplotlib, which the target
-installs with pip when it is missing.
+installs with pip when it is missing. The committed plots in doc/plots were
+drawn from the CI run above.
 
 ### Model, sequencer and flow
 
-The model's figures come from the model bench of the clean-clone `.ci/run`
-of commit "Quarter bench: characterisation runs in its own folder with a fit
-for a DC input, replay with decisions; pending rows for the model"
-(2026-12-24). That run's quarter and mean runs reached their 30-minute
-limit on this machine, which is about twice as slow as the one of the CI
-run above (5.6 CPU-s a clock against 2.2 to 2.7), so the limit of both is
-now 60 minutes. The characterisation transient simulates int1 extracted;
-the DC sweep and the noise run take OTA1 and OTA2 from their schematics.
-Noise terms are estimates.
+The model's figures come from the model bench of the CI run above. The
+characterisation transient simulates int1 extracted; the DC sweep and the
+noise run take OTA1 and OTA2 from their schematics. Noise terms are
+estimates.
 
 | Figure (model bench) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -227,29 +224,25 @@ Noise terms are estimates.
 | c2 - c1 against (Cs1 + Ct)/Cf1 = 0.272 | 0.274 | 0.262 | 0.272 | 0.282 |
 | largest error at the normal phase length, uV | 0.44 | 0.28 | 5.6 | 15.4 |
 | kT/C of Cs1 / OTA1, uV rms in band (estimates) | 15.7 / 11.6 | 13.8 / 10.4 | 17.2 / 11.8 | 17.2 / 12.5 |
-| characterisation transient, CPU-s | 208 | 220 | 198 | 217 |
+| characterisation transient, CPU-s | 96 | 60 | 64 | 91 |
 
 The stretch row is met at three corners by up to 0.7 dB and missed at
 ff_hot, within the scatter of about 1 dB between neighbouring points of one
 sweep, where each amplitude has its own noise record. Quantisation and kT/C
-alone give about 83.9 dB at 85 C by analysis (doc/datasheet.rst). Outside
-CI, `signoff sim` runs of the same bench on the commit before read 84.7,
-84.2, 84.5 and 84.0 dB.
+alone give about 83.9 dB at 85 C by analysis (doc/datasheet.rst). The
+model bench's THD at ss_hot is printed as -300 dB when every harmonic lies
+under the noise.
 
-The quarter bench at tt (`signoff sim signoff/tabis.toml quarter --corner
-tt`, 2026-12-24, int1 extracted; its model part rerun on the same record
-after a fix, see doc/failures.rst) gave a transistor corrected mean of
-0.249979 and a model mean of 0.250012, a difference of 0.003 % FS against
-the 0.5 % FS row. Replayed clock by clock, the model's int1 step missed the
-transistors' next state by 7.6 uV rms over the window (project row 20 uV),
-where an ideal a1 step misses by 128 uV. The same bench at ss_hot on the
-commit with the 60-minute limit (`signoff sim ... quarter --corner ss_hot`,
-2026-12-24, int1 extracted) gave 0.0018 % FS and 4.1 uV, with a
-transistor corrected-mean error of -0.0022 % FS and no lost state, at
-6.3 CPU-s a clock. The other two corners of the model part have not run.
+The quarter bench of the same run compares the model with the transistors
+at the quarter-scale DC input at each corner (int1 extracted). The model's
+corrected mean differs from the transistors' by 0.0017 to 0.0028 % FS
+against the 0.5 % FS row. Replayed clock by clock, the model's int1 step
+misses the transistors' next state by 4.2 (tt), 6.8 (ss_cold), 7.0
+(ss_hot) and 6.0 (ff_hot) uV rms over the window (project row 20 uV), where
+an ideal a1 step misses by 112 to 193 uV.
 
-The sequencer's benches (`signoff sim` of logic, reset and flow,
-2026-12-24): the self-checking bench around the model made 1,386 checks
+The sequencer's benches in the same run: the self-checking bench around
+the model made 1,386 checks
 with no failure; the reset test found no unknown output in 1,040 checks on
 the RTL and the synthesised netlist; the stock flow routed the sequencer
 with no violation, with setup and hold slacks of 8.39 and 0.61 ns at the
@@ -259,17 +252,17 @@ simulate the project's 15-cell one.
 
 ### Run time
 
-The clean-clone CI run above took 2,338 s (39 minutes) on this 8-core
-machine and 202 CPU-minutes in all, over the 30-minute and 180 CPU-minute
-aims. With every core busy the whole circuit takes 2.2 to 2.7 CPU-s per
-clock in the quarter and mean benches and 2.8 to 4.7 in the datavalid
-bench, which simulates the sequencer's kit cells. The 640-clock tone run
-took 23 minutes (1,389 s of transient analysis) at 2.1 CPU-s per clock,
-over the 15-minute aim, and began
-after the command benches and the mean bench's mismatch samples, so it
-sets the run's length. Magic extracts each finger as a transistor of its
+The clean-clone CI run above took 1,141 s (19 minutes) on this 8-core
+machine and 116 CPU-minutes in all. With every core busy the whole circuit
+takes 0.92 to 1.30 CPU-s per clock in the quarter and mean benches, on
+trapezoidal integration, and 3.1 to 4.2 in the datavalid bench, which
+simulates the sequencer's kit cells on Gear integration. The 640-clock tone
+run took 636 CPU-s of transient (0.97 CPU-s per clock, 10.6 minutes) and
+ended last. Machines of this kind differ by about 2 times in speed, so on a
+slower one the tone run would take about 21 minutes, over the 15-minute
+aim (signoff/pending). Magic extracts each finger as a transistor of its
 own; the benches read the extraction with each transistor's fingers merged
-into one multi-finger device. The CPU figure stands in signoff/pending.
+into one multi-finger device.
 
 ### Noise estimates
 
@@ -280,10 +273,15 @@ CI run above.
 
 | Figure (uV rms, 16 Hz to 4 kHz) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| OTA1 flicker | 7.7 | 7.2 | 7.6 | 7.9 |
-| OTA1 sampled thermal | 7.4 | 6.3 | 7.7 | 8.3 |
-| OTA1 in-band total | 10.8 | 9.7 | 11.0 | 11.7 |
+| OTA1 flicker | 8.2 | 7.7 | 8.1 | 8.5 |
+| OTA1 in-band thermal | 2.2 | 1.7 | 2.4 | 2.5 |
+| OTA1 sampled thermal | 7.9 | 6.8 | 8.2 | 8.9 |
+| OTA1 in-band total | 11.6 | 10.4 | 11.8 | 12.5 |
 | OTA2, at the modulator input | 2.2 | 1.9 | 2.2 | 2.4 |
+
+OTA1's total is the root-sum-square of its three rows. OTA1 is referred to
+the input with Cs1 and its top-plate stray read from int1's extraction
+((524.8 + 46.7)/524.8 = 1.089).
 
 ### Simulation set-up
 
@@ -324,8 +322,13 @@ clock of it, and the pd bench fails if VALID rises.
   fault list. At a tenth of its tail current OTA1 does not amplify, the
   model bench stops on its DC sweep, and signoff counts a bench that stops
   as no catch (signoff/pending).
-- The settle bench's dynamic error is about 14 times that of int1 alone,
-  and the cause has not been traced (signoff/pending).
+- int1's drawn clock and reset trunks exceed Magic's antenna ratio (RST
+  1,608 against 400), its dummy gates sit on the folding nodes, the fixed
+  sinks are off one centroid by 4.1 um, and the finger merge misplaces the
+  junction area of turned fingers. A redraw that repairs all four passed
+  DRC, LVS and the int1 configuration but moved the model bench's fitted
+  c2 - c1 at tt out of its 5 % check, for a reason not yet found, so it is
+  not part of this design (signoff/pending).
 - The model bench's characterisation takes more than its 2 CPU-minute aim
   a corner (signoff/pending).
 - The comparator's lvt nfet pair resolves a 1 mV input only down to an
