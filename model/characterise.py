@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import noise as noise_bench  # noqa: E402
 from common import CLOCK_PERIOD, command_deck, cpu_seconds, load, report, run_dir, run_ngspice  # noqa: E402
-from meas import extracted, noise, waves  # noqa: E402
+from meas import extracted, loop, noise, waves  # noqa: E402
 
 A1, A2, B2, VREF = 0.25, 0.5, 0.25, 1.0
 FS, OSR = 1.024e6, 128
@@ -80,14 +80,7 @@ def schedule(count=CLOCKS):
 
 def quarter_schedule(count=QUARTER_CLOCKS):
     """The decisions of an ideal loop at the quarter-scale input, from reset."""
-    v1 = v2 = 0.0
-    y = -1
-    clocks = []
-    for _ in range(count):
-        clocks.append((QUARTER_INPUT, y))
-        v1, v2 = v1 + A1 * (QUARTER_INPUT - y * VREF), v2 + A2 * v1 - B2 * y * VREF
-        y = 1 if v2 > 0 else -1
-    return clocks
+    return [(QUARTER_INPUT, int(y)) for y in loop.decisions(np.full(count, QUARTER_INPUT), VREF)]
 
 
 # DECK
