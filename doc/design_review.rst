@@ -484,4 +484,6 @@ run.
        the comparator's offset sigma is near 10 mV.
      - serious
      - The threshold is 60 mV, above six sigma of the offset.
-     - The count checks 204 to 220 of 288 clocks in each mean sample at tt.
+     - The count checks 204 to 224 of 288 clocks in each of 30 mean
+       samples at tt and 208 to 224 at ss_cold (``make mismatch``,
+       2026-12-24).

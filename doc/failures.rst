@@ -237,8 +237,8 @@ Benches
   Device bypass cut a further 10 % and was not tried in long runs,
   because it once flipped a flop.
 - On a machine of the same kind about twice as slow, the 300 us quarter
-  and mean runs reached their 30-minute limit and the tone run passed an
-  hour.  Profiling 30 clocks of the mean deck at tt showed two thirds of the
+  and mean runs reached their 30-minute limit and the tone run passed 57
+  CPU-minutes without finishing.  Profiling 30 clocks of the mean deck at tt showed two thirds of the
   accepted time points in steps under 1 ns, in the gate events that follow
   each CLK edge, and 4.6 Newton iterations a point.  Trapezoidal
   integration at the same charge and truncation tolerances took 2.5 times
@@ -362,3 +362,17 @@ Layout
 - The resized OTA1's first tail fingers (39.6 um wide) failed ``LU.3``,
   the distance from p-diffusion to the nearest n-tap.  Fingers under about
   28 um keep it.
+- A redraw of int1 (a shorter layout script, antenna diodes under the clock
+  and reset pins, dummy gates on their bodies with the dummies in OTA1's
+  schematic, common-centroid sinks and turned fingers' areas kept on their
+  nets) passed DRC, LVS and the int1 configuration, but the whole CI run
+  on it failed in two ways.  With the dummies in OTA1's schematic the
+  operating point of the noise and stability decks failed at tt, gmin and
+  source stepping included, and a 1 pS shunt on every node
+  (``rshunt=1e12``) cured both in trial runs.  The model bench's fitted
+  c2 - c1 moved from 0.274 to 0.253 at tt and from 0.282 to 0.264 at
+  ff_hot against 0.272 from the extraction, outside its 5 % check; the
+  earlier finger merge on the redraw left it at 0.257, and the schematic
+  DC sweep of OTA1 is the same with and without the dummies, so the cause
+  lies in the redrawn cell and is not found.  The redraw is not part of
+  the design, and its repairs stand in signoff/pending.

@@ -188,16 +188,16 @@ Outside CI, on 2026-12-24, on the design of the CI run above:
   In the first run the stability bench's operating point failed at those
   two ff, -40 C crossings (doc/failures.rst); the table is from the rerun
   with the mended deck.
-- `make mismatch` (30 seeds at tt and at ss_cold, int1 extracted from its
-  layout before the redraw described above, quarter and mean decks on
-  trapezoidal integration, 2026-12-24) gave at tt a mean of -0.002 % FS and
+- `make mismatch` (30 seeds at tt and at ss_cold, int1 extracted, quarter
+  and mean decks on trapezoidal integration, 2026-12-24) gave at tt a mean of -0.002 % FS and
   sigma 0.078 % FS (95 % upper bound 0.104), mean ± 3 sigma -0.23 to
   +0.23 % FS, samples -0.16 to +0.15 % FS; at ss_cold a mean of -0.002 %
   FS and sigma 0.077 % FS (95 % upper bound 0.103), mean ± 3 sigma -0.23 to
   +0.23 % FS, samples -0.16 to +0.15 % FS. No sample lost a decision, and
   no decision differed in sign from v2 (204 to 224 of 288 clocks checked
-  in each sample). The same seeds on Gear integration at a 5 ns step gave
-  the same spread within 0.001 % FS. The design before the pair went to
+  in each sample). An earlier run of the same seeds on the same design,
+  on Gear integration at a 5 ns step, gave the same means and sigmas
+  within 0.001 % FS. The design before the pair went to
   500 um² gave sigma 0.129 % FS over the same 30 seeds at tt.
 
 The datasheet, doc/datasheet.rst, gathers the ports, the operating
@@ -242,8 +242,7 @@ misses the transistors' next state by 4.2 (tt), 6.8 (ss_cold), 7.0
 an ideal a1 step misses by 112 to 193 uV.
 
 The sequencer's benches in the same run: the self-checking bench around
-the model made 1,386 checks
-with no failure; the reset test found no unknown output in 1,040 checks on
+the model made 1,386 checks with no failure; the reset test found no unknown output in 1,040 checks on
 the RTL and the synthesised netlist; the stock flow routed the sequencer
 with no violation, with setup and hold slacks of 8.39 and 0.61 ns at the
 slow corner and 9.49 and 0.14 ns at the fast one, with a 5 % derate. The
