@@ -28,7 +28,9 @@ Every figure in this datasheet names the run that made it and its source:
   driven by the int1 settling fit, kT/C noise and OTA noise that the model
   bench measures at the same corner.
 - **schematic**: ngspice on the xschem netlists, with junction areas and
-  estimated wire loads.
+  estimated wire loads.  The kit's logic cells in the clock generator and
+  the sequencer are simulated from the kit's SPICE netlists, which have no
+  junction areas or wiring.
 - **extracted**: int1 (tabis_int1) extracted from its layout with
   capacitance only, and every other block from its schematic.  signoff words
   such a row "on the schematic" while any block of the bench has no layout.
@@ -180,11 +182,17 @@ the next rising edge of CLK, so the host reads DOUT on the falling edge.
 DOUT = 1 is a positive decision, and the mean of 2·DOUT - 1 over a window
 estimates (INP - INN)/(VREFP - VREFN).
 
-While PD is high the macro draws only leakage, and only the two release
-synchroniser flops see CLK.  When PD falls the bias turns on, both
-integrators and the comparator are held in reset for 4 gated clocks, and
-VALID rises on the 8th gated clock after the synchronised release, when both
-output common modes are within their window.  DOUT reads 0 until then.
+While PD is high the macro draws leakage, and the CLK buffer, the clock gate
+and the two release synchroniser flops switch with CLK.  When PD falls the
+bias turns on, both integrators and the comparator are held in reset for 4
+gated clocks, and VALID rises on the 8th gated clock after the synchronised
+release, when both output common modes are within their window.  DOUT reads
+0 until then.
+
+Hold PD high while VDD ramps up, and release it once VDD is within its
+range.  The sequencer has no power-on reset: with PD low through the ramp,
+VALID rose before the integrators were reset, with their output common mode
+far outside its window.
 
 The benches judge the bitstream mean corrected by int1's change of state
 across the window, which removes the error from the window's edges (after
@@ -222,7 +230,9 @@ rows, so a tt value that it does not keep is shown as a dash.
      - at most 400
      - extracted
    * - Power-down current
-     - CLK running, bench bias off, tt and ff_hot
+     - CLK running, bench bias off, tt and ff_hot; kit logic cells from their
+       SPICE netlists, without junction areas or wiring, so the current that
+       the running clock draws reads low
      -
      - 0.061
      - 0.352

@@ -487,3 +487,9 @@ run.
      - The count checks 204 to 224 of 288 clocks in each of 30 mean
        samples at tt and 208 to 224 at ss_cold (``make mismatch``,
        2026-12-24).
+   * - 42
+     - With PD low through the VDD ramp, VALID rose before reset; the pd
+       figure leaves out the logic cells' junctions and wiring.
+     - moderate
+     - Stated in the README and datasheet.
+     - No bench ramps VDD or extracts the logic cells.

@@ -140,8 +140,8 @@ schematic" while any block of a bench has no layout. Corners are tt (1.8 V,
 | data-valid time after PD release (datavalid) | at most 16 us | 8.967 (8.966 to 8.967) us | ss_cold | extracted | met |
 | output common-mode error at VALID (datavalid) | at most 50 mV, project row 25 mV | 8.9 (5.9 to 8.9) mV | ss_cold | extracted | met |
 | the same, each of 6 mismatch samples (datavalid) | project row 25 mV | 13.0 (6.8 to 13.0) mV | tt | extracted | met |
-| power-down current, CLK running (pd) | at most 1 uA | 0.352 uA | ff_hot | extracted | met |
-| power-down current at tt (pd) | at most 1 uA | 0.061 uA | tt | extracted | met |
+| power-down current, CLK running (pd); kit logic cells from their SPICE netlists, without junction areas or wiring, so the current that the running clock draws reads low | at most 1 uA | 0.352 uA | ff_hot | extracted | met |
+| power-down current at tt (pd); kit logic cells from their SPICE netlists, without junction areas or wiring, so the current that the running clock draws reads low | at most 1 uA | 0.061 uA | tt | extracted | met |
 | active supply current (active) | at most 400 uA | 102.3 uA | tt | extracted | met |
 | int1 phase margin (stability) | at least 60 deg | 82.7 (82.7 to 83.3) deg | ff_hot | schematic, extracted loads | met |
 | int1 phase-1 hold loop phase margin (stability) | project row 60 deg | 81.8 (81.8 to 82.2) deg | ff_hot | schematic, extracted loads | met |
@@ -359,7 +359,7 @@ clock of it, and the pd bench fails if VALID rises.
 | VCM | input | VDD/2, output common mode of both integrators |
 | IBIAS | input | 10 uA sourced into the macro |
 | CLK | input | 1.024 MHz, 50% duty, high is the sampling phase |
-| PD | input | power-down, active high, asynchronous |
+| PD | input | power-down, active high, asynchronous. Hold PD high while VDD ramps up, and release it once VDD is within its range. The sequencer has no power-on reset: with PD low through the ramp, VALID rose before the integrators were reset, with their output common mode far outside its window. |
 | DOUT | output | bitstream, 1 for a positive decision, changes after the rising edge of CLK and is read on its falling edge, 0 while VALID is low |
 | VALID | output | data valid, rises 8 gated clocks after the synchronised release of PD |
 
