@@ -259,7 +259,13 @@ simulates the sequencer's kit cells on Gear integration. The 640-clock tone
 run took 636 CPU-s of transient (0.97 CPU-s per clock, 10.6 minutes) and
 ended last. Machines of this kind differ by about 2 times in speed, so on a
 slower one the tone run would take about 21 minutes, over the 15-minute
-aim (signoff/pending). Magic extracts each finger as a transistor of its
+aim (signoff/pending). The clean-clone CI run of commit "README and
+datasheet: PD held high through the supply ramp; what the power-down current
+leaves out" (2026-12-25), on the same design and machine, took 1,345 s and
+130 CPU-minutes: the tone run 761 CPU-s of transient (1.16 CPU-s per clock,
+12.7 minutes), the quarter and mean benches 1.14 to 1.44 and the datavalid
+bench 3.5 to 4.7 CPU-s per clock. By that run the tone run would take about
+25 minutes on the slower machine. Magic extracts each finger as a transistor of its
 own; the benches read the extraction with each transistor's fingers merged
 into one multi-finger device.
 
